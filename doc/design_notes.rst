@@ -240,8 +240,40 @@ The hand estimate of the loop gain is the product of the follower
 about 34 dB) and the replica (gm of 90 uS to 1 mS into the cascoded X
 node of several Mohm, 40 to 60 dB), which gives 70 to 90 dB at DC. The
 lowest measured figure sits at the bottom of that range, as expected
-for the smallest replica gm (one unit at 0.3 mA). The loop error budget
-of 0.1% needs at least 60 dB, so the loop gain is not a limit.
+for the smallest replica gm (one unit at 0.3 mA).
+
+At fs, 1.62 V, 85 C the loop gain at 1 kHz falls to 47.8 dB, below the
+60 dB first set for the 0.1% loop error budget. That 60 dB assumed that
+the loop leaves an error of 1/T on the current, which it does not. At
+DC the replica sinks exactly the leg current, because nothing else
+draws current from X, so a finite loop gain only leaves X away from
+VXREF. That offset reaches the LNA current through the replica's drain
+conductance, about 3 to 5% per volt (the 0.3 V between X and the LNA
+drain gives the 0.8 to 1.6% of section 1.4). The lna bench was run
+outside CI at two crossings with X and VXREF printed at every code
+(schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - X against VXREF (mV)
+     - Worst point
+     - lna bias error (%)
+   * - fs, 1.62 V, 85 C
+     - -2.8 to +21.4
+     - WIDTH 0, CUR 7, VG 1.04 V
+     - 1.67
+   * - ff, 1.62 V, 85 C, res low
+     - -5.0 to +11.6
+     - WIDTH 0, CUR 7, VG 0.95 V
+     - 2.33
+
+The largest offset, 21 mV, moves the LNA current by about 0.1%, within
+the budget. It is largest where VG is highest, near the top of the
+OTA's swing, while the 47.8 dB comes from the smallest replica gm.
+The loop gain printed beside pm_deg therefore checks the loop's
+small-signal model, and the lna row carries the accuracy.
 
 The probe code (loop gain from the voltage and current injections, and
 the margin at every downward unity crossing) is checked by pytest on a
