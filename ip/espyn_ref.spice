@@ -8,8 +8,8 @@
 * Device sizes
 * ----------------------------------------------------------------------------
 .param wcore  = 20    lcore   = 1
-.param wmir   = 16    lmir    = 1
-.param wpcas  = 16    lpcas   = 0.5
+.param wmir   = 8     lmir    = 1
+.param wpcas  = 8     lpcas   = 0.5
 .param wncas  = 2     lncas   = 0.5
 .param wdac   = 1     ldac    = 8
 .param wswi   = 1     lswi    = 0.15
@@ -26,17 +26,28 @@
 * Core
 * ----------------------------------------------------------------------------
 
-* pmos mirror
+* pmos mirror, two fingers a side
 * Wide and short: the pfet threshold is near 1 V, and the diode side must
-* leave room for the nmos cascode at 1.62 V and -40 C.
-XMP_LEFT    left_mirror   mirror_gate  VDD           VDD  sky130_fd_pr__pfet_01v8 w={wmir} l={lmir} ad={wmir*0.29} as={wmir*0.29} pd={2*(wmir+0.29)} ps={2*(wmir+0.29)}
-XMP_RIGHT   right_mirror  mirror_gate  VDD           VDD  sky130_fd_pr__pfet_01v8 w={wmir} l={lmir} ad={wmir*0.29} as={wmir*0.29} pd={2*(wmir+0.29)} ps={2*(wmir+0.29)}
-XMP_DAC     dac_mirror    mirror_gate  VDD           VDD  sky130_fd_pr__pfet_01v8 w={wmir} l={lmir} ad={wmir*0.29} as={wmir*0.29} pd={2*(wmir+0.29)} ps={2*(wmir+0.29)}
+* leave room for the nmos cascode at 1.62 V and -40 C. The fingers are
+* interdigitated as left, right, dac, dac, right, left between dummies.
+XMP_LEFT1   left_mirror   mirror_gate  VDD           VDD  sky130_fd_pr__pfet_01v8 w={wmir} l={lmir} ad={wmir*0.29} as={wmir*0.29} pd={2*(wmir+0.29)} ps={2*(wmir+0.29)}
+XMP_LEFT2   left_mirror   mirror_gate  VDD           VDD  sky130_fd_pr__pfet_01v8 w={wmir} l={lmir} ad={wmir*0.29} as={wmir*0.29} pd={2*(wmir+0.29)} ps={2*(wmir+0.29)}
+XMP_RIGHT1  right_mirror  mirror_gate  VDD           VDD  sky130_fd_pr__pfet_01v8 w={wmir} l={lmir} ad={wmir*0.29} as={wmir*0.29} pd={2*(wmir+0.29)} ps={2*(wmir+0.29)}
+XMP_RIGHT2  right_mirror  mirror_gate  VDD           VDD  sky130_fd_pr__pfet_01v8 w={wmir} l={lmir} ad={wmir*0.29} as={wmir*0.29} pd={2*(wmir+0.29)} ps={2*(wmir+0.29)}
+XMP_DAC1    dac_mirror    mirror_gate  VDD           VDD  sky130_fd_pr__pfet_01v8 w={wmir} l={lmir} ad={wmir*0.29} as={wmir*0.29} pd={2*(wmir+0.29)} ps={2*(wmir+0.29)}
+XMP_DAC2    dac_mirror    mirror_gate  VDD           VDD  sky130_fd_pr__pfet_01v8 w={wmir} l={lmir} ad={wmir*0.29} as={wmir*0.29} pd={2*(wmir+0.29)} ps={2*(wmir+0.29)}
+XMP_DUMMY1  VDD           VDD          VDD           VDD  sky130_fd_pr__pfet_01v8 w={wmir} l={lmir} ad={wmir*0.29} as={wmir*0.29} pd={2*(wmir+0.29)} ps={2*(wmir+0.29)}
+XMP_DUMMY2  VDD           VDD          VDD           VDD  sky130_fd_pr__pfet_01v8 w={wmir} l={lmir} ad={wmir*0.29} as={wmir*0.29} pd={2*(wmir+0.29)} ps={2*(wmir+0.29)}
 
-* pmos cascodes
-XMPC_LEFT   core_gate     bias_pcas    left_mirror   VDD  sky130_fd_pr__pfet_01v8 w={wpcas} l={lpcas} ad={wpcas*0.29} as={wpcas*0.29} pd={2*(wpcas+0.29)} ps={2*(wpcas+0.29)}
-XMPC_RIGHT  mirror_gate   bias_pcas    right_mirror  VDD  sky130_fd_pr__pfet_01v8 w={wpcas} l={lpcas} ad={wpcas*0.29} as={wpcas*0.29} pd={2*(wpcas+0.29)} ps={2*(wpcas+0.29)}
-XMPC_DAC    dac_gate      bias_pcas    dac_mirror    VDD  sky130_fd_pr__pfet_01v8 w={wpcas} l={lpcas} ad={wpcas*0.29} as={wpcas*0.29} pd={2*(wpcas+0.29)} ps={2*(wpcas+0.29)}
+* pmos cascodes, two fingers a side
+XMPC_LEFT1  core_gate     bias_pcas    left_mirror   VDD  sky130_fd_pr__pfet_01v8 w={wpcas} l={lpcas} ad={wpcas*0.29} as={wpcas*0.29} pd={2*(wpcas+0.29)} ps={2*(wpcas+0.29)}
+XMPC_LEFT2  core_gate     bias_pcas    left_mirror   VDD  sky130_fd_pr__pfet_01v8 w={wpcas} l={lpcas} ad={wpcas*0.29} as={wpcas*0.29} pd={2*(wpcas+0.29)} ps={2*(wpcas+0.29)}
+XMPC_RIGHT1 mirror_gate   bias_pcas    right_mirror  VDD  sky130_fd_pr__pfet_01v8 w={wpcas} l={lpcas} ad={wpcas*0.29} as={wpcas*0.29} pd={2*(wpcas+0.29)} ps={2*(wpcas+0.29)}
+XMPC_RIGHT2 mirror_gate   bias_pcas    right_mirror  VDD  sky130_fd_pr__pfet_01v8 w={wpcas} l={lpcas} ad={wpcas*0.29} as={wpcas*0.29} pd={2*(wpcas+0.29)} ps={2*(wpcas+0.29)}
+XMPC_DAC1   dac_gate      bias_pcas    dac_mirror    VDD  sky130_fd_pr__pfet_01v8 w={wpcas} l={lpcas} ad={wpcas*0.29} as={wpcas*0.29} pd={2*(wpcas+0.29)} ps={2*(wpcas+0.29)}
+XMPC_DAC2   dac_gate      bias_pcas    dac_mirror    VDD  sky130_fd_pr__pfet_01v8 w={wpcas} l={lpcas} ad={wpcas*0.29} as={wpcas*0.29} pd={2*(wpcas+0.29)} ps={2*(wpcas+0.29)}
+XMPC_DUMMY1 VDD           VDD          VDD           VDD  sky130_fd_pr__pfet_01v8 w={wpcas} l={lpcas} ad={wpcas*0.29} as={wpcas*0.29} pd={2*(wpcas+0.29)} ps={2*(wpcas+0.29)}
+XMPC_DUMMY2 VDD           VDD          VDD           VDD  sky130_fd_pr__pfet_01v8 w={wpcas} l={lpcas} ad={wpcas*0.29} as={wpcas*0.29} pd={2*(wpcas+0.29)} ps={2*(wpcas+0.29)}
 
 * core pair, one to four
 * About 4 uA a side. Wide units keep the pair near weak inversion, where
@@ -46,6 +57,10 @@ XMN_FOUR1   right_drain   core_gate    resistor_top  VSS  sky130_fd_pr__nfet_01v
 XMN_FOUR2   right_drain   core_gate    resistor_top  VSS  sky130_fd_pr__nfet_01v8 w={wcore} l={lcore} ad={wcore*0.29} as={wcore*0.29} pd={2*(wcore+0.29)} ps={2*(wcore+0.29)}
 XMN_FOUR3   right_drain   core_gate    resistor_top  VSS  sky130_fd_pr__nfet_01v8 w={wcore} l={lcore} ad={wcore*0.29} as={wcore*0.29} pd={2*(wcore+0.29)} ps={2*(wcore+0.29)}
 XMN_FOUR4   right_drain   core_gate    resistor_top  VSS  sky130_fd_pr__nfet_01v8 w={wcore} l={lcore} ad={wcore*0.29} as={wcore*0.29} pd={2*(wcore+0.29)} ps={2*(wcore+0.29)}
+
+* core dummies, one at each end of the pair
+XMN_DUMMY1  VSS           VSS          VSS           VSS  sky130_fd_pr__nfet_01v8 w={wcore} l={lcore} ad={wcore*0.29} as={wcore*0.29} pd={2*(wcore+0.29)} ps={2*(wcore+0.29)}
+XMN_DUMMY2  VSS           VSS          VSS           VSS  sky130_fd_pr__nfet_01v8 w={wcore} l={lcore} ad={wcore*0.29} as={wcore*0.29} pd={2*(wcore+0.29)} ps={2*(wcore+0.29)}
 
 * nmos cascode, two units
 * Holds the four-unit drain still as VDD moves, to keep the supply
@@ -58,6 +73,10 @@ XR_CORE1    resistor_top  resistor_1   VSS  sky130_fd_pr__res_high_po w={rwidth}
 XR_CORE2    resistor_1    resistor_2   VSS  sky130_fd_pr__res_high_po w={rwidth} l={rlength}
 XR_CORE3    resistor_2    resistor_3   VSS  sky130_fd_pr__res_high_po w={rwidth} l={rlength}
 XR_CORE4    resistor_3    VSS          VSS  sky130_fd_pr__res_high_po w={rwidth} l={rlength}
+
+* resistor dummies, one at each end
+XR_DUMMY1   VSS           VSS          VSS  sky130_fd_pr__res_high_po w={rwidth} l={rlength}
+XR_DUMMY2   VSS           VSS          VSS  sky130_fd_pr__res_high_po w={rwidth} l={rlength}
 
 * ----------------------------------------------------------------------------
 * Cascode bias
@@ -263,17 +282,68 @@ XMB4_14     bit4_drain    dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v
 XMB4_15     bit4_drain    dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
 XMB4_16     bit4_drain    dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
 
-* ----------------------------------------------------------------------------
-* Wire load
-* ----------------------------------------------------------------------------
-CW_CORE     core_gate     VSS  5f
-CW_MIRROR   mirror_gate   VSS  5f
-CW_DAC      dac_gate      VSS  10f
-CW_NCAS     bias_ncas     VSS  5f
-CW_PCAS     bias_pcas     VSS  5f
-CW_KICK     start_kick    VSS  3f
-CW_SUM      out_sum       VSS  5f
-CW_FIXED    fixed_drain   VSS  3f
-CW_DIODE    dac_drain     VSS  3f
+* dummies around the array and two fill units, 62
+XMX01       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX02       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX03       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX04       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX05       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX06       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX07       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX08       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX09       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX10       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX11       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX12       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX13       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX14       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX15       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX16       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX17       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX18       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX19       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX20       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX21       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX22       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX23       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX24       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX25       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX26       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX27       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX28       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX29       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX30       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX31       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX32       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX33       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX34       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX35       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX36       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX37       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX38       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX39       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX40       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX41       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX42       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX43       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX44       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX45       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX46       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX47       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX48       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX49       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX50       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX51       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX52       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX53       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX54       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX55       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX56       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX57       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX58       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX59       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX60       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX61       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
+XMX62       VSS           dac_gate     VSS           VSS  sky130_fd_pr__nfet_01v8 w={wdac} l={ldac} ad={wdac*0.29} as={wdac*0.29} pd={2*(wdac+0.29)} ps={2*(wdac+0.29)}
 
 .ends espyn_ref
