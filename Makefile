@@ -1,20 +1,29 @@
 # ----------------------------------------------------------------------
 # Makefile  Espyn benches, tests and sign-off
 # ----------------------------------------------------------------------
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := finger lna loop dnl pad trim startup supply function gm noise
-HEADER  := | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+PYTHON         ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+SIGNOFF        ?= signoff
+CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES        := finger lna loop dnl pad trim startup supply function gm noise
+HEADER         := | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 
-.PHONY: all tt test pytest signoff clean
+.PHONY: all tt test pytest signoff layout clean
 
 all: tt
 
 # ----------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------
+# The GDS is never committed, so every run that simulates the extracted
+# reference builds it first. The picture in doc/ is rebuilt with it.
+layout:
+	$(KLAYOUT_PYTHON) layout/espyn_ref.py --png
+
+# ----------------------------------------------------------------------
 # Whole circuit at the typical corner
 # ----------------------------------------------------------------------
-tt:
+tt: layout
 	@mkdir -p build
 	@printf '%s\n|---|---|---|---|---|---|---|---|\n' '$(HEADER)' > build/tt_table.md
 	@failed=""; \
@@ -37,7 +46,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \

@@ -21,6 +21,11 @@ CODES = range(32)
 # sits near 10 uA when its core current is typical.
 RESET_CODE = 16
 
+# The reference always comes from the netlist under test, which may be
+# extracted. The other cells come from ip/ when the configuration lists
+# espyn_ref alone.
+OTHER_CELLS = ("espyn_dist", "espyn_replica", "espyn_ota", "espyn_mux")
+
 LNA_UNIT_A = 0.3e-3
 CURRENT_CODES = range(1, 8)
 WIDTH_CODES = (0, 15)
@@ -141,6 +146,20 @@ def retarget_header(text, vdd, temp):
     return vdd_line.sub(f".param vdd={vdd}", text)
 
 
+def cell_includes(netlist_text, ip=ROOT / "ip"):
+    """.include lines for the cells that the netlist does not define."""
+    defined = {name.lower() for name in re.findall(
+        r"^[ \t]*\.subckt[ \t]+(\S+)", netlist_text, re.MULTILINE | re.IGNORECASE)}
+    lines = []
+    for cell in OTHER_CELLS:
+        if cell not in defined:
+            path = ip / f"{cell}.spice"
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+            lines.append(f".include {path}")
+    return "\n".join(lines)
+
+
 def fill(template, **values):
     text = (BENCHES / template).read_text()
     for name, value in values.items():
@@ -180,6 +199,7 @@ def main():
     vdd = to_number(environment("SIGNOFF_VDD"))
     temp = to_number(environment("SIGNOFF_TEMP"))
     workdir.mkdir(parents=True, exist_ok=True)
+    cells = cell_includes(netlist.read_text())
 
     # Same settings as signoff's own runs, with the project root on the
     # source path so that the decks include benches/ by relative name.
@@ -191,14 +211,15 @@ def main():
     trim_header = workdir / "trim_header.spice"
     trim_header.write_text(retarget_header(header.read_text(), TRIM_VDD, TRIM_TEMP))
     log = run_deck(workdir, "trim_search", fill(
-        "trim_search.spice", HEADER=trim_header, NETLIST=netlist))
+        "trim_search.spice", HEADER=trim_header, NETLIST=netlist, CELLS=cells))
     readings = read_points(log, "pad_point", [(code,) for code in CODES], 2)
     pad_ua = {code: 1e6 * values[0] for (code,), values in readings.items()}
     trimmed = nearest_code(pad_ua)
 
     # reference and LNA at the run's own supply and temperature
     log = run_deck(workdir, "trim_measure", fill(
-        "trim_measure.spice", HEADER=header, NETLIST=netlist, TRIMMED=trimmed))
+        "trim_measure.spice", HEADER=header, NETLIST=netlist, CELLS=cells,
+        TRIMMED=trimmed))
     points = read_points(log, "code_point", [(code,) for code in CODES], 1)
     reference_ua = {code: 1e6 * values[0] for (code,), values in points.items()}
     lna_keys = [(width, code) for width in WIDTH_CODES for code in CURRENT_CODES]

@@ -5,6 +5,7 @@
 * ----------------------------------------------------------------------
 .include @HEADER@
 .include @NETLIST@
+@CELLS@
 .include benches/lna_core.spice
 .include benches/espyn_bench.spice
 .include benches/trim_circuit.spice
