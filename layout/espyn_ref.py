@@ -613,9 +613,10 @@ def block_rows():
     ptap = ("tap", 2.0, "n")
     ntap = ("tap", 8.0, "p")
     output[7:7] = [ptap]
-    nmos = [output + [ptap], core + [("tap", 20.0, "n"), ("space", 0.6), resistors, ("space", 0.6)]
-            + bias[:4] + [ptap] + bias[4:] + [ptap]]
-    pmos = [mirrors + [ntap] + pmos_bias + [("tap", 2.0, "p")], cascodes + [ntap, ("space", 1.0), kick], [pull]]
+    nmos = [output + [ptap] + bias[:4] + [ptap] + bias[4:] + [ptap],
+            core + [("tap", 20.0, "n"), ("space", 0.6), resistors, ("space", 0.6), kick]]
+    pmos = [mirrors + [ntap] + pmos_bias + [("tap", 2.0, "p")],
+            cascodes + [ntap, ("space", 0.6), pull]]
     return nmos, pmos
 
 
