@@ -218,7 +218,6 @@ def pull_stack(x, y, count, w, l, first, last, gate):
     for k in range(count):
         base = y + k * pitch
         box("diff", x, base, x + width, base + w)
-        left, right = (nets[k], nets[k + 1]) if k % 2 == 0 else (nets[k + 1], nets[k])
         pad_left = base + w + 0.35 if k == count - 1 else None
         contact_column(x + 0.145, base, base + w, pad_left, k in (0, count - 1))
         contact_column(x + width - 0.145, base, base + w, None, False)
@@ -454,8 +453,8 @@ def trim_array(x, y):
     for r in range(rows):
         base = y + r * ROW_PITCH
         gate_low, gate_high = base + SD, base + SD + UNIT_L
-        box("poly", comb_x, gate_low, x + (columns - 1) * COLUMN_PITCH + 1.0 + 0.3, gate_high)
-        box("nsdm", x - 0.125, base - 0.125, x + (columns - 1) * COLUMN_PITCH + 1.125, base + height + 0.125)
+        box("poly", comb_x, gate_low, x + width + 0.3, gate_high)
+        box("nsdm", x - 0.125, base - 0.125, x + width + 0.125, base + height + 0.125)
         strip = base + height + 0.315
         box("tap", x - 0.3, strip, x + width + 0.3, strip + 0.29)
         box("li", x - 0.3, strip, x + width + 0.3, strip + 0.29)
@@ -465,7 +464,7 @@ def trim_array(x, y):
 
         # source rail, a VSS track of its own
         rail_y = base + 0.145
-        rail = ["VSS", rail_y, x, x + (columns - 1) * COLUMN_PITCH + 1.0, []]
+        rail = ["VSS", rail_y, x, x + width, []]
         tracks.append(rail)
 
         # drain tracks over the gate
