@@ -65,6 +65,14 @@ tran 20n 480u uic
 let ilna = -i(vlna)
 let iref = i(v.xb.viref)
 
+* A transient that stops early leaves later windows empty, and meas then
+* reads zero instead of failing, so the run must reach its end.
+let tlast = time[length(time) - 1]
+if tlast < 479.9u
+  echo "function: transient stopped at $&tlast s, no figures"
+  quit 1
+end
+
 * LNA current against 50 x 0.6 x CUR x IREF at the end of each hold
 * Both are averaged over the last 2 us, because the LNA supply current
 * carries about 1% of numerical ringing from the coils.
@@ -79,6 +87,10 @@ while k < length(ends)
   set tbegin = $&tbegin
   meas tran i_lna avg ilna from=$tbegin to=$tend
   meas tran i_ref avg iref from=$tbegin to=$tend
+  if i_ref < 1u
+    echo "function: no reference current at $tend"
+    quit 1
+  end
   let error = 100 * abs(i_lna / (30 * codes[k] * i_ref) - 1)
   echo "step $&k at $tend: $&error %"
   if error > worst
@@ -92,5 +104,39 @@ meas tran i_off find ilna at=399.5u
 let off = 1e6 * abs(i_off)
 echo "off_current_ua = $&off"
 echo "error_pct = $&worst"
+
+* step peaks
+* Peak LNA current in each hold after start-up against 50 x 0.6 x IREF
+* times the larger current code before and after its step.
+compose starts values 80u 120u 160u 200u 240u 280u 320u 360u 400u 440u
+compose before values 7   7    1    4    3    3    7    2    0    5
+compose after  values 7   1    4    3    3    7    2    0    5    6
+let peakworst = 0
+let k = 0
+while k < length(starts)
+  let tfirst = starts[k]
+  let tclose = tfirst + 40u
+  let tavg = tclose - 2u
+  set tfirst = $&tfirst
+  set tclose = $&tclose
+  set tavg = $&tavg
+  meas tran i_peak max ilna from=$tfirst to=$tclose
+  meas tran i_hold avg iref from=$tavg to=$tclose
+  if i_hold < 1u
+    echo "function: no reference current in the hold from $tfirst"
+    quit 1
+  end
+  let larger = before[k]
+  if after[k] > larger
+    let larger = after[k]
+  end
+  let ratio = i_peak / (30 * larger * i_hold)
+  echo "hold $&k from $tfirst: peak $&i_peak A, $&ratio of programmed"
+  if ratio > peakworst
+    let peakworst = ratio
+  end
+  let k = k + 1
+end
+echo "step_peak = $&peakworst"
 .endc
 .end
