@@ -282,3 +282,253 @@ The finger error stayed at or below 0.14% at every crossing. The only
 crossing failure met (the OTA's output swing at ss, 1.62 V, 85 C) is
 described in section 1.4 and was mended. None of the crossings is kept
 as a CI row yet.
+
+6 Width steps and replica mismatch
+==================================
+
+6.1 Cascode line sequencing
+---------------------------
+
+The replica's cascode gates and the LNA's cascode lines are driven
+apart. Each width bit drives an internal line (CRk) to the replica's own
+cascodes, which follows WIDTHk at once in both directions. The LNA's
+line CASk turns off at once, but turns on only when a delay node (DLk)
+has charged through a res_high_po of W = 0.35 um and L = 2000 um (about
+2 Mohm) into a 50 um x 50 um MIM capacitor (about 5 pF) past the
+threshold of a long-channel inverter. A NAND of that inverter chain with
+CRk drives CASk, so clearing a width bit drops the line without waiting
+for the capacitor to discharge.
+
+The loop therefore sees a new width first and moves VG at once, RF_BIAS
+follows through R_ISO and C_D, and the LNA's new units join only after
+RF_BIAS has come most of the way. During the delay the LNA runs its
+old units at the new gate voltage, so its current is low for a few
+microseconds and never high. The reverse order cannot work, because the
+loop would then hold the old gate voltage while the LNA's new units are
+already on, which is the spike itself. Delaying both together moves the
+spike without removing it.
+
+The delay resistor and capacitor are the same res_high_po and MIM as
+R_ISO and C_D, so the delay scales with their time constant over the
+passive corners. The inverter's threshold, near 0.4 VDD, adds the
+process and supply spread. The line's pull-up is a weak PMOS (W =
+0.42 um, L = 1 um) and its pull-down stays strong, so CASk is a full
+CMOS level once settled. The table below gives the delay to 10% of
+CAS3 and its rise from 10 to 90% on the step at 120 us (WIDTH 0 to 15,
+CUR 7 to 1), beside the time constant of RF_BIAS fitted from 1 to 3 us
+after the step. They come from transients of the function bench's
+circuit on the schematic with the lines saved, run outside signoff with
+its corner headers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay (us)
+     - Rise (us)
+     - RF_BIAS time constant (us)
+     - Delay in time constants
+   * - tt
+     - 5.11
+     - 0.35
+     - 2.65
+     - 1.93
+   * - slow_hot
+     - 4.09
+     - 0.48
+     - 2.01
+     - 2.03
+   * - fast_cold
+     - 6.24
+     - 0.26
+     - 3.38
+     - 1.85
+
+The sequencer draws no static current (supply bench at tt, schematic:
+112.46 uA, unchanged). Its cost is area. Each resistor is a meander of
+about 1400 um^2 that can sit under its 2500 um^2 capacitor, so the four
+bits take about 10000 um^2, about the area of the LNA's C_D.
+
+The peak LNA current in each code hold after start-up, against the
+larger programmed value before and after its step, is the project row
+step_peak (at most 1.25). The table below gives it with the function
+row, from ``signoff sim signoff/espyn.toml function`` on the schematic
+at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - step_peak before
+     - step_peak
+     - function error (%)
+   * - tt
+     - 14.52
+     - 1.052
+     - 1.479
+   * - slow
+     -
+     - 1.042
+     - 1.044
+   * - fast
+     -
+     - 1.065
+     - 2.106
+   * - slow_hot
+     -
+     - 1.039
+     - 1.326
+   * - fast_cold
+     -
+     - 1.077
+     - 1.646
+
+The circuit before the sequencer was run at tt only. The start-up, lna,
+finger and loop figures after the change are in section 6.4.
+
+6.2 Design failures
+-------------------
+
+LNA current spike on a width step
+   The CAS lines enabled all new LNA units within nanoseconds while
+   RF_BIAS still held the old gate voltage behind R_ISO and C_D (2 us).
+   On WIDTH 0 to 15 with CUR 7 to 1 the LNA reached 31.09 mA against
+   2.1 mA programmed (step_peak 14.52 at tt), and the step from WIDTH
+   11 to 15 with CUR 5 to 6 read 1.253. The LNA's lines now turn on
+   only after the delay of section 6.1.
+
+Drain coil ringing at the delayed turn-on
+   The first sequencer kept the old line driver (pull-up W = 4 um,
+   L = 0.15 um), which charges a line in a few nanoseconds. On WIDTH 8
+   to 15 with CUR 3 to 7, seven units joined at once and the LNA
+   current stepped by about 0.9 mA, which rang the drain coil to
+   2.63 mA (step_peak 1.23 at tt). The weak pull-up spreads the step
+   over about 0.35 us and brings that hold to 1.03.
+
+6.3 Replica mismatch
+--------------------
+
+The replica sets the width-code accuracy on silicon, and no row of the
+specification holds it. The kit draws one threshold offset for each
+nfet_01v8 instance with a sigma of 3.356 mV um / sqrt(W L mult), times
+the same W and L factor as the corner shift (2.36 for 1 um x 0.15 um).
+One replica finger thus has a sigma of 20.4 mV and one LNA unit (mult
+= 50) of 2.9 mV. At WIDTH = w both average over 1 + w instances, so
+Pelgrom's law (Matching properties of MOS transistors, IEEE Journal of
+Solid-State Circuits, 1989) puts the floor of the LNA current error at
+gm/ID x 20.6 mV / sqrt(1 + w), with gm/ID of one finger at its own
+current. The table below compares that floor with the sigma of the
+signed error over 20 fixed-seed samples from
+``signoff sim signoff/espyn.toml mismatch --corner tt`` on the
+schematic. gm/ID comes from a DC sweep of one finger and its cascode at
+tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Finger current (uA)
+     - gm/ID (1/V)
+     - Floor (%)
+     - Measured sigma (%)
+   * - WIDTH 0, CUR 1
+     - 6.0
+     - 14.1
+     - 29
+     - 33.0
+   * - WIDTH 0, CUR 7
+     - 42
+     - 6.8
+     - 14
+     - 15.7
+   * - WIDTH 15, CUR 1
+     - 0.375
+     - 21.4
+     - 11
+     - 8.5
+   * - WIDTH 15, CUR 7
+     - 2.6
+     - 16.8
+     - 8.7
+     - 6.2
+
+The one-finger cases sit 10 to 15% above the floor, because the
+current is exponential in an offset this large. The 16-finger cases sit
+20 to 30% below it, about one and a half to two times the spread of a
+20-sample sigma (16%), so the floor is an upper estimate there. The
+distribution legs add little (dnl bench), and the OTA's offset moves X
+only.
+
+The levers that keep a 1:50 replica of the same finger were weighed as
+follows.
+
+* More replica fingers for each LNA unit. With N fingers a unit and a
+  ratio of 1:50/N, the sigma falls as 1/sqrt(N), but the replica legs
+  must carry N times the current to keep I_LNA = 50 x 0.6 x CUR x I_REF.
+  Each step of N costs 52.5 uA at maximum codes. N = 2 gives 165 uA,
+  above the 150 uA design target, for a gain of 1.41. N = 3 gives
+  217.5 uA against the 220 uA limit for a gain of 1.73. Holding 3% at
+  WIDTH = 0 and CUR = 1 would need N near 100, a replica larger than
+  the LNA unit. N also multiplies the replica's area and the capacitance
+  at X, and moves the loop's second pole and the nulling resistor, which
+  is set to one finger's gm at code 1.
+* A larger replica finger. This breaks the corner tracking of a
+  repeated finger (Espyn design review, item R1), which costs up to 13%
+  of LNA current at the slow corner, more than it saves.
+* A longer channel in both. The finger (L = 0.15 um) belongs to the
+  LNA, and the replica must copy it.
+
+None of these pays, so the replica was not changed for mismatch. Its
+spread is printed by the stretch rows mismatch_w0_c1, mismatch_w0_c7,
+mismatch_w15_c1 and mismatch_w15_c7 (sigma of 20 samples at tt) and
+must be carried by the model and the trim yield.
+
+6.4 Other rows after the change
+-------------------------------
+
+The sequencer sits in front of the LNA's cascode lines only, so the
+loop and the operating points should not move. The table below gives
+the rows that depend on the replica, from ``signoff sim
+signoff/espyn.toml BENCH --corner CORNER`` on the schematic after the
+change. The loop bench, about six minutes a corner, was run at tt and
+slow only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - startup, 1 us / 1 ms (%)
+     - startup_final (%)
+     - lna_bias (%)
+     - finger_error (%)
+     - loop_pm (deg)
+   * - tt
+     - 0.00005 / 0
+     - 1.107
+     - 1.282
+     - 0.018
+     - 79.07
+   * - slow
+     - 0.0004 / 0
+     - 1.006
+     - 1.013
+     - 0.113
+     - 77.96
+   * - fast
+     - 0 / 0
+     - 1.599
+     - 1.990
+     - 0.139
+     - not run
+   * - slow_hot
+     - 0 / 0
+     - 1.024
+     - 1.327
+     - 0.010
+     - not run
+   * - fast_cold
+     - 0.0008 / 0
+     - 1.320
+     - 1.326
+     - 0.128
+     - not run

@@ -74,7 +74,7 @@ RREP      S       VSS     sky130_fd_pr__res_generic_m1 w=0.5 l=223
 * tracks their time constant over the corners.
 *
 * The pull-up of each CASk driver is weak and lets the line rise in
-* about 0.3 us at tt, because a step of the LNA current in a few ns
+* about 0.35 us at tt, because a step of the LNA current in a few ns
 * rings the drain coil and overshoots. The pull-down stays strong.
 
 * width bit 0
