@@ -1,0 +1,46 @@
+# ----------------------------------------------------------------------
+# test_step_peak.py  Step peak code of the function bench
+# ----------------------------------------------------------------------
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+FUNCTION = ROOT / "benches" / "function.spice"
+CASE = Path(__file__).resolve().parent / "cases" / "step_peak_case.spice"
+
+
+def peak_block():
+    lines = FUNCTION.read_text().splitlines()
+    start = next(i for i, line in enumerate(lines) if line.strip() == "* step peaks")
+    end = next(i for i, line in enumerate(lines) if line.strip().startswith('echo "step_peak ='))
+    return "\n".join(lines[start:end + 1])
+
+
+def run_case(tmp_path, first, second, iref):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = CASE.read_text().replace("* MEASUREMENT", peak_block())
+    deck = deck.replace("{first}", first).replace("{second}", second).replace("{iref}", iref)
+    path = tmp_path / "case.spice"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    return result, figures
+
+
+@pytest.mark.parametrize("first, second", [("3.0m", "2.5m"), ("2.5m", "3.0m")])
+def test_known_peak_in_both_orders(tmp_path, first, second):
+    result, figures = run_case(tmp_path, first, second, "10u")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert float(figures["step_peak"]) == pytest.approx(3.0 / 2.1, rel=1e-3)
+
+
+def test_missing_reference_fails(tmp_path):
+    result, figures = run_case(tmp_path, "3.0m", "2.5m", "0")
+    assert result.returncode != 0
+    assert "step_peak" not in figures
