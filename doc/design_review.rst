@@ -124,3 +124,77 @@ below. Both held for the plan and are now part of the design.
        kit's metal 5 resistors, both with their temperature coefficients
        and metal corners.
      - finger bench and lna bench at the slow and fast corners
+
+3 Review of the first circuit
+=============================
+
+The first circuit on transistors was reviewed against the specification
+once every binding row held at tt, slow and fast on the schematic. Each
+case below was measured on that circuit with fixed seeds, and the table
+gives the fix taken and the run or row that now covers it. At the same
+time the corners grew from three to five (slow_hot and fast_cold), so
+every row is now held at the worst crossings of transistors against
+passives and temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - On a width step from 0 to 15 (CUR 7 to 1) the CAS lines enabled 16
+       LNA units within 10 ns while RF_BIAS still held the one-unit gate
+       voltage behind R_ISO and C_D, so the LNA drew 30.7 mA, 14.6 times
+       its largest programmed current, and stayed above 2.6 mA for 3 us.
+     - serious
+     - The replica's own cascodes follow the width bits at once, while
+       the LNA's lines turn off at once and turn on only after an RC
+       delay of the same resistor and capacitor types as R_ISO and C_D,
+       with a weak pull-up that spreads the turn-on over 0.35 us.
+     - function bench, figure step_peak (peak LNA current in each hold
+       against the larger programmed value), project row step_peak (at
+       most 1.25, every corner); 14.52 before the fix at tt
+   * - M2
+     - One replica finger against one LNA unit over 50 has a sigma of
+       12% at 2.1 mA a unit and 39% at 18.75 uA a unit, and the worst
+       width code of a die was 17.5 to 89% off over 16 samples. The LNA
+       unit averages 50 fingers, the replica does not.
+     - serious, no limit of the specification
+     - The floor was worked out from Pelgrom's law and the measured
+       gm/ID, and the levers that keep a 1:50 replica of the same finger
+       were weighed in the design notes (section 6.3). None pays within
+       the supply limit, so the replica is unchanged and its spread is
+       recorded.
+     - mismatch bench, stretch rows mismatch_w0_c1, mismatch_w0_c7,
+       mismatch_w15_c1 and mismatch_w15_c7 (sigma of 20 samples at tt)
+   * - M3
+     - The production trim reads the pad copy, so the copy's mismatch
+       (sigma 0.79% at tt) adds to up to half a trim step (0.92%), and a
+       die 1.4 sigma out already leaves the 2% of the trimmed reference.
+     - serious
+     - COPYFIX
+     - project rows ref_trimmed_mismatch (trim bench, 9.8 to 10.2 uA at
+       1.62 and 1.98 V) and pad_mismatch (pad bench, at most 1.5%),
+       each with 20 fixed-seed samples at tt
+   * - M4
+     - The dnl and pad benches counted an operating point that fell
+       back to a transient one like any other.
+     - minor
+     - OPFIX
+     - dnl and pad benches, OPTEST
+   * - M5
+     - The loop gain at 1 kHz is 47.8 dB at fs, 1.62 V, 85 C, against
+       the 60 dB that the design notes once set for a 0.1% loop error.
+     - minor
+     - No change. The loop sets the replica current exactly at DC, so
+       its finite gain only moves X off VXREF (at most 21 mV at that
+       crossing), which reaches the LNA current through the replica's
+       drain conductance as about 0.1%. The design notes (section 3)
+       give the runs.
+     - lna bench run outside CI at fs, 1.62 V, 85 C and ff, 1.62 V,
+       85 C with X printed (1.67% and 2.33% against 3%), and the lna
+       row at every corner
