@@ -36,15 +36,15 @@ XPG       CG      EN      VDD     VDD  sky130_fd_pr__pfet_01v8 w=0.5  l=0.5  ad=
 * instance, so the currents hold their ratio to IREF at every corner.
 
 * tail, 3 cells
-XTU1      TM1     VBP     VDD     VDD  sky130_fd_pr__pfet_01v8 w=32   l=2    ad=9.28   as=9.28   pd=64.58 ps=64.58
+XTU1      TM1     VBP     VDD     VDD  sky130_fd_pr__pfet_01v8 w=64   l=4    ad=18.56  as=18.56  pd=128.58 ps=128.58
 XTC1      TAIL    CG      TM1     VDD  sky130_fd_pr__pfet_01v8 w=16   l=0.5  ad=4.64   as=4.64   pd=32.58 ps=32.58
-XTU2      TM2     VBP     VDD     VDD  sky130_fd_pr__pfet_01v8 w=32   l=2    ad=9.28   as=9.28   pd=64.58 ps=64.58
+XTU2      TM2     VBP     VDD     VDD  sky130_fd_pr__pfet_01v8 w=64   l=4    ad=18.56  as=18.56  pd=128.58 ps=128.58
 XTC2      TAIL    CG      TM2     VDD  sky130_fd_pr__pfet_01v8 w=16   l=0.5  ad=4.64   as=4.64   pd=32.58 ps=32.58
-XTU3      TM3     VBP     VDD     VDD  sky130_fd_pr__pfet_01v8 w=32   l=2    ad=9.28   as=9.28   pd=64.58 ps=64.58
+XTU3      TM3     VBP     VDD     VDD  sky130_fd_pr__pfet_01v8 w=64   l=4    ad=18.56  as=18.56  pd=128.58 ps=128.58
 XTC3      TAIL    CG      TM3     VDD  sky130_fd_pr__pfet_01v8 w=16   l=0.5  ad=4.64   as=4.64   pd=32.58 ps=32.58
 
 * sink reference, 1 cell
-XRU       RM      VBP     VDD     VDD  sky130_fd_pr__pfet_01v8 w=32   l=2    ad=9.28   as=9.28   pd=64.58 ps=64.58
+XRU       RM      VBP     VDD     VDD  sky130_fd_pr__pfet_01v8 w=64   l=4    ad=18.56  as=18.56  pd=128.58 ps=128.58
 XRC       NREF    CG      RM      VDD  sky130_fd_pr__pfet_01v8 w=16   l=0.5  ad=4.64   as=4.64   pd=32.58 ps=32.58
 
 * ----------------------------------------------------------------------
