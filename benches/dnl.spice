@@ -56,9 +56,16 @@ RPAD      PAD     0       10Meg
 set num_threads=1
 let supply = @vdd[dc]
 let current = vector(8)
-let valid = 1
+set failed = 0
+set previous = $curplot
 
-* code sweep
+* ----------------------------------------------------------------------
+* Code sweep
+* ----------------------------------------------------------------------
+* Each point needs a new operating point, a live reference, X held at
+* VXREF from code 1 on, and RF_BIAS within 10 uV of VG. The last test
+* catches an operating point that fell back to a transient one, which
+* leaves RF_BIAS behind VG (R_ISO with C_D, 2 us).
 let code = 0
 while code < 8
   let bit2 = floor(code/4)
@@ -68,38 +75,55 @@ while code < 8
   alter VCUR1 dc=bit1*supply
   alter VCUR0 dc=bit0*supply
   op
-  let measured = i(v.xb.virep)
-  let reference = i(v.xb.viref)
-  let current[code] = measured
-  let irep_ua = 1e6*measured
-  let iref_ua = 1e6*reference
-  echo "code $&code: irep $&irep_ua uA, iref $&iref_ua uA, x $&v(x) V"
-  if reference < 1e-6
-    let valid = 0
+  strcmp same $curplot $previous
+  if $same = 0
+    echo "dnl: no operating point at CUR=$&code"
+    let count = $failed + 1
+    set failed = "$&count"
+  else
+    set previous = $curplot
+    let measured = i(v.xb.virep)
+    let reference = i(v.xb.viref)
+    let current[code] = measured
+    let regulation = abs(v(x) - v(xb.xota.vxref))
+    if code = 0
+      let regulation = 0
+    end
+    let lag = abs(v(rf_bias) - v(xb.vg))
+    let irep_ua = 1e6*measured
+    let iref_ua = 1e6*reference
+    echo "code $&code: irep $&irep_ua uA, iref $&iref_ua uA, x $&v(x) V, x off $&regulation V, rf_bias off $&lag V"
+    if reference < 1e-6 or regulation > 0.05 or lag > 1e-5
+      echo "dnl: dead reference, loop out of regulation or RF_BIAS unsettled at CUR=$&code"
+      let count = $failed + 1
+      set failed = "$&count"
+    end
   end
   let code = code + 1
 end
 
-* worst step against the end-point LSB
-* A dead reference or a span under 1 uA leaves the figure unprinted.
-let lsb = (current[7] - current[0])/7
+* ----------------------------------------------------------------------
+* Worst step against the end-point LSB
+* ----------------------------------------------------------------------
+if $failed > 0
+  echo "dnl: $failed operating points failed, no figure"
+  quit 1
+end
 if current[7] - current[0] < 1e-6
-  let valid = 0
+  echo "dnl: span under 1 uA, no figure"
+  quit 1
 end
-if valid
-  let worst = 0
-  let code = 0
-  while code < 7
-    let step = abs((current[code+1] - current[code])/lsb - 1)
-    if step > worst
-      let worst = step
-    end
-    let code = code + 1
+let lsb = (current[7] - current[0])/7
+let worst = 0
+let code = 0
+while code < 7
+  let step = abs((current[code+1] - current[code])/lsb - 1)
+  if step > worst
+    let worst = step
   end
-  echo "dnl_lsb = $&worst"
-else
-  echo "dnl: no valid code sweep, figure not printed"
+  let code = code + 1
 end
+echo "dnl_lsb = $&worst"
 .endc
 
 .end

@@ -60,9 +60,17 @@ CTESTER   PAD     0       100p
 set num_threads=1
 let supply = @vdd[dc]
 let worst = 0
-let valid = 1
+set failed = 0
+set previous = $curplot
 
-* trim sweep
+* ----------------------------------------------------------------------
+* Trim sweep
+* ----------------------------------------------------------------------
+* A point counts only with a new operating point, a live reference, X
+* held at VXREF and RF_BIAS within 10 uV of VG. An operating point that
+* fell back to a transient one keeps the new-plot test happy but leaves
+* RF_BIAS millivolts behind VG, because R_ISO with C_D (2 us) is the
+* slowest node, so the last test is the one that catches it.
 let code = 0
 while code < 32
   let bit4 = floor(code/16)
@@ -76,29 +84,42 @@ while code < 32
   alter VTRIM1 dc=bit1*supply
   alter VTRIM0 dc=bit0*supply
   op
-  let pad = i(vtester)
-  let reference = i(v.xb.viref)
-  let ipad_ua = 1e6*pad
-  let iref_ua = 1e6*reference
-  echo "trim $&code: ipad $&ipad_ua uA, iref $&iref_ua uA, iref node $&v(xb.iref) V, icopy $&v(xb.icopy) V"
-
-  * A dead reference leaves the figure unprinted.
-  if reference < 1e-6
-    let valid = 0
+  strcmp same $curplot $previous
+  if $same = 0
+    echo "pad: no operating point at TRIM=$&code"
+    let count = $failed + 1
+    set failed = "$&count"
   else
-    let error = 100*abs(pad/reference - 1)
-    if error > worst
-      let worst = error
+    set previous = $curplot
+    let pad = i(vtester)
+    let reference = i(v.xb.viref)
+    let regulation = abs(v(x) - v(xb.xota.vxref))
+    let lag = abs(v(rf_bias) - v(xb.vg))
+    let ipad_ua = 1e6*pad
+    let iref_ua = 1e6*reference
+    echo "trim $&code: ipad $&ipad_ua uA, iref $&iref_ua uA, iref node $&v(xb.iref) V, icopy $&v(xb.icopy) V, x off $&regulation V, rf_bias off $&lag V"
+    if reference < 1e-6 or regulation > 0.05 or lag > 1e-5
+      echo "pad: dead reference, loop out of regulation or RF_BIAS unsettled at TRIM=$&code"
+      let count = $failed + 1
+      set failed = "$&count"
+    else
+      let error = 100*abs(pad/reference - 1)
+      if error > worst
+        let worst = error
+      end
     end
   end
   let code = code + 1
 end
 
-if valid
-  echo "pad_error_pct = $&worst"
-else
-  echo "pad: reference below 1 uA, figure not printed"
+* ----------------------------------------------------------------------
+* Figure
+* ----------------------------------------------------------------------
+if $failed > 0
+  echo "pad: $failed operating points failed, no figure"
+  quit 1
 end
+echo "pad_error_pct = $&worst"
 .endc
 
 .end
