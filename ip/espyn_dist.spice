@@ -8,11 +8,11 @@
 * Input diode, 5 cells
 * ----------------------------------------------------------------------
 * Every leg repeats one 2 uA cell: unit W=64 L=4 in moderate inversion
-* and cascode W=16 L=0.5. With X at VDD - 0.3 V the unit keeps about
-* 0.16 V and the cascode 0.14 V, both above saturation at every corner.
-* The unit area is set by the copy leg, because the production trim
-* reads the copy and so passes its error straight to the reference. The
-* 5:5 match of copy and diode has a sigma near 0.33% at this size.
+* and cascode W=16 L=0.5. With X at VDD - 0.3 V the unit keeps 0.16 to
+* 0.18 V and the cascode 0.12 to 0.14 V, both above saturation at every
+* corner. The unit area is set by the copy leg, because the production
+* trim reads the copy and so passes its error straight to the reference.
+* The 5:5 match of copy and diode has a sigma near 0.33% at this size.
 
 XUD1      DM1      VBP      VDD      VDD  sky130_fd_pr__pfet_01v8 w=64   l=4    ad=18.56  as=18.56  pd=128.58 ps=128.58
 XCD1      VBP      IREF     DM1      VDD  sky130_fd_pr__pfet_01v8 w=16   l=0.5  ad=4.64   as=4.64   pd=32.58 ps=32.58
