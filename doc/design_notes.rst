@@ -55,8 +55,9 @@ No headroom for the reference
    of 1.0 to 1.12 V. The IREF node fell to 0.05 V at the slow corner
    with 10 uA and below 0 V with 13 uA, even with an ideal sink. The
    unit was widened to W = 32 (moderate inversion) and the cascode
-   offset resistor cut from 20 to 11 kohm. The IREF node now sits at
-   0.28 V or more at slow with 13 uA.
+   offset resistor cut from 20 to 11 kohm. The IREF node then sat at
+   0.28 V or more at slow with 13 uA. The larger unit of the copy leg
+   entry below lowers it by about 8 mV.
 
 Legs out of saturation
    The first cascode had 0.06 V of VDS against a 0.22 V saturation
@@ -76,13 +77,118 @@ Cascode gate switch leakage
    0.001% per bit.
 
 Copy leg mismatch
-   A 40-seed run with a unit of W = 16, L = 1 gave a copy sigma of
-   1.7%, which the production trim would read straight into the
-   trimmed reference. The W = 32, L = 2 unit gives 0.79% at tt, 0.98%
-   at slow and 0.69% at fast over 20 seeds. This is at the 0.8% copy
-   budget rather than inside it, and no row of the specification holds
-   it, because the pad row has no mismatch samples. The trim yield
-   model must include it.
+   The production trim reads the pad copy, so the copy's error against
+   IREF passes straight into the trimmed reference, on top of up to
+   half a trim step (0.92%). A 40-seed run with a unit of W = 16,
+   L = 1 gave a copy sigma of 1.7%. The W = 32, L = 2 unit still gave
+   0.79% at tt, 0.98% at slow and 0.69% at fast over 20 seeds, so a die
+   about 1.4 sigma out left the 2% of the trimmed reference, and no
+   row held it because the pad row had no mismatch samples. The
+   project rows ref_trimmed_mismatch and pad_mismatch now run 20
+   fixed-seed samples at tt, and every sample must meet the limit. The
+   unit is now W = 64, L = 4 in every leg and in the OTA's bias cells,
+   which halves the sigma. Over the pad bench's 20 samples at tt the
+   copy error at the reset code has a sigma of 0.35% and a mean of
+   +0.02%, and the worst die is 0.77% off at its worst code
+   (``signoff sim signoff/espyn.toml pad --corner tt --samples 20``,
+   schematic).
+
+The options in the table below were compared on the distribution cell
+alone, with an ideal 10 uA sink into IREF, X at VDD - 0.3 V and the
+copy into 1.0 V, over 40 seeds at tt on the schematic. The gate area
+counts the 35 mirror units of the distribution and of the OTA's bias
+cells. No option changes the supply current, because the copy stays at
+IREF and every leg keeps its current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mirror unit
+     - Gate area of the units (um^2)
+     - Copy sigma (%)
+     - Headroom and other cost
+   * - W = 32, L = 2, 2 uA a cell (first cut)
+     - 2240
+     - 0.67
+     - none
+   * - W = 48, L = 3, 2 uA a cell
+     - 5040
+     - 0.45
+     - source-gate voltage 6 mV higher
+   * - W = 64, L = 4, 2 uA a cell (chosen)
+     - 8960
+     - 0.33
+     - source-gate voltage 8 mV higher
+   * - W = 32, L = 2, 0.5 uA a cell, 20 cells in diode and copy, legs of
+       12, 24 and 48 cells
+     - 8960
+     - 0.37
+     - source-gate voltage 80 mV lower, 140 units instead of 35
+   * - W = 64, L = 4 in diode and copy only, legs left at W = 32, L = 2
+     - 4160
+     - 0.33, as the chosen unit
+     - leg ratio 4.81 against 4.20 at tt, and 4.75 at ss to 4.87 at ff
+
+The larger unit was chosen. Every ratio stays a count of identical
+instances, no instance is added, and the cost is 8 mV of source-gate
+voltage, which leaves the IREF node at 0.295 V at ss, 1.62 V, -40 C
+with 13 uA on the same bench (0.303 V before). The lower current
+density gives the same sigma for the same area with 80 mV more room,
+but at four times the instances, and stays in reserve should the
+reference need more headroom. A large unit in the diode and copy alone
+breaks the rule that ratioed devices repeat one unit, and the leg
+ratio then misses by 15% and moves with the corner.
+
+The rows below were run with the new unit, one bench at one corner
+(``signoff sim signoff/espyn.toml BENCH --corner CORNER``), on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Samples
+     - Figure
+   * - pad_mismatch (%)
+     - tt
+     - 20
+     - 0.766 worst
+   * - ref_trimmed_mismatch (uA, 1.62 and 1.98 V)
+     - tt
+     - 20
+     - 9.880 to 10.098 (40 values, worst 1.20% low)
+   * - pad (%)
+     - tt, slow, fast, slow_hot, fast_cold
+     - nominal
+     - 0.017, 0.139, 0.009, 0.046, 0.006
+   * - dnl (LSB)
+     - tt, slow, fast, slow_hot, fast_cold
+     - 20
+     - 0.020, 0.025, 0.017, 0.017, 0.025 worst
+   * - lna_bias (%)
+     - tt, slow, fast, slow_hot, fast_cold
+     - nominal
+     - 1.307, 1.057, 2.005, 1.347, 1.361
+   * - supply (uA)
+     - tt
+     - nominal
+     - 112.5
+   * - startup and startup_final (%, 1 us and 1 ms ramps)
+     - slow
+     - nominal
+     - 0.0009 and 1.050
+   * - loop_pm (deg)
+     - tt
+     - nominal
+     - 79.10
+   * - function_tt (%)
+     - tt
+     - nominal
+     - 1.501
+
+The lna rows at slow and slow_hot are the headroom check, because the
+lna bench fails any point where X leaves VXREF by more than 50 mV.
 
 1.3 Test mux
 ------------
@@ -172,6 +278,22 @@ Coil ringing in the LNA supply current
    in the operating points). The function and start-up benches now
    average the current over the last 2 us of each hold and over the
    microsecond before the 50 us point.
+
+Operating points taken on trust
+   The dnl and pad benches printed their figure from every operating
+   point, including one that had fallen back to a transient one. Such
+   a point still makes a new plot, so the test that the lna and loop
+   benches make (a new plot, a live reference, X within 50 mV of
+   VXREF) does not see it either. With the fallback forced
+   (``.options noopiter gminsteps=0 srcsteps=0`` added to a copy of
+   each deck), the pad and leg currents came out within 0.005% of the
+   converged ones, while X stood up to 8 mV off VXREF and RF_BIAS 18
+   to 22 mV behind VG. Both benches now make the lna bench's tests and
+   also require RF_BIAS within 10 uV of VG, where a converged point
+   gives under 1e-11 V. Any failed point leaves the figure unprinted
+   and ends the run with an error. The forced case was run once through
+   ``signoff sim`` at tt for each bench, and both rows then read as not
+   measured.
 
 2 Reference spread and trim
 ===========================
