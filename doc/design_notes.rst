@@ -282,13 +282,12 @@ Coil ringing in the LNA supply current
 Operating points taken on trust
    The dnl and pad benches printed their figure from every operating
    point, including one that had fallen back to a transient one. Such
-   a point still makes a new plot, so the test that the lna and loop
-   benches make (a new plot, a live reference, X within 50 mV of
-   VXREF) does not see it either. With the fallback forced
-   (``.options noopiter gminsteps=0 srcsteps=0`` added to a copy of
-   each deck), the pad and leg currents came out within 0.005% of the
-   converged ones, while X stood up to 8 mV off VXREF and RF_BIAS 18
-   to 22 mV behind VG. Both benches now make the lna bench's tests and
+   a point still makes a new plot, so neither the new-plot test of the
+   lna and loop benches nor the lna bench's 50 mV window on X sees it.
+   The fallback was forced by adding ``.options noopiter gminsteps=0
+   srcsteps=0`` to a copy of each deck. The pad and leg currents then
+   came out within 0.005% of the converged ones, while X stood up to
+   8 mV off VXREF and RF_BIAS 18 to 22 mV behind VG. Both benches now make the lna bench's tests and
    also require RF_BIAS within 10 uV of VG, where a converged point
    gives under 1e-11 V. Any failed point leaves the figure unprinted
    and ends the run with an error. The forced case was run once through
