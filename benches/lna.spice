@@ -72,8 +72,10 @@ set previous = $curplot
 * ----------------------------------------------------------------------
 * Code sweep
 * ----------------------------------------------------------------------
-* Each point must give a new operating point with X held at VXREF,
-* otherwise it is counted as failed and no figure is printed.
+* Each point must give a new operating point with X held at VXREF and
+* RF_BIAS within 10 uV of VG, otherwise it is counted as failed and no
+* figure is printed. An operating point that fell back to a transient
+* one passes the first two tests but leaves RF_BIAS behind VG.
 foreach current 0 1 2 3 4 5 6 7
   foreach width 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let level = floor($width/8)*$supply
@@ -102,8 +104,9 @@ foreach current 0 1 2 3 4 5 6 7
       let iref = i(v.xbench.viref)
       if $current > 0
         let regulation = abs(v(x) - v(xbench.xota.vxref))
-        if regulation > 0.05 or iref < 1u
-          echo "lna: no reference or loop out of regulation at WIDTH=$width CUR=$current"
+        let lag = abs(v(rf_bias) - v(xbench.vg))
+        if regulation > 0.05 or iref < 1u or lag > 1e-5
+          echo "lna: no reference, loop out of regulation or RF_BIAS unsettled at WIDTH=$width CUR=$current"
           let count = $failed + 1
           set failed = "$&count"
         else

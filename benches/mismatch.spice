@@ -5,9 +5,11 @@
 .include benches/lna_core.spice
 .include benches/espyn_bench.spice
 
-* Direct Newton fails here and costs about 1 s an operating point
-* before gmin stepping takes over, so start with gmin stepping.
-.options noopiter
+* Direct Newton and dynamic gmin stepping both fail here and cost
+* about 1.2 s an operating point. Twenty fixed gmin steps converge in
+* 0.2 s once every node has a 1 Tohm shunt, which moves the LNA current
+* by about 1e-5 of its value.
+.options rshunt=1e12 gminsteps=20
 
 * ----------------------------------------------------------------------
 * Supplies
@@ -93,7 +95,8 @@ foreach current 1 7
     let ilna = -i(vlna)
     let iref = i(v.xbench.viref)
     let regulation = abs(v(x) - v(xbench.xota.vxref))
-    if regulation > 0.05 or iref < 1u
+    let lag = abs(v(rf_bias) - v(xbench.vg))
+    if regulation > 0.05 or iref < 1u or lag > 1e-5
       echo "mismatch: no reference or loop out of regulation at WIDTH=$width CUR=$current"
       quit 1
     end
