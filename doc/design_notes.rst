@@ -215,7 +215,8 @@ OTA bias cells out of step
    The OTA's bias cells (W = 1.2, L = 2) did not match the distribution
    cell, which changed twice during bring-up, and at one point VXREF sat
    only 30 mV below VDD. The OTA's cells are now exact copies of the
-   distribution cell (unit W = 32, L = 2, cascode W = 16, L = 0.5).
+   distribution cell (now unit W = 64, L = 4, cascode W = 16, L = 0.5,
+   see the copy leg entry of section 1.2).
 
 Tail switch headroom
    A series PMOS switch in the OTA tail took 25 mV at the slow corner.
@@ -287,12 +288,28 @@ Operating points taken on trust
    The fallback was forced by adding ``.options noopiter gminsteps=0
    srcsteps=0`` to a copy of each deck. The pad and leg currents then
    came out within 0.005% of the converged ones, while X stood up to
-   8 mV off VXREF and RF_BIAS 18 to 22 mV behind VG. Both benches now make the lna bench's tests and
-   also require RF_BIAS within 10 uV of VG, where a converged point
-   gives under 1e-11 V. Any failed point leaves the figure unprinted
-   and ends the run with an error. The forced case was run once through
-   ``signoff sim`` at tt for each bench, and both rows then read as not
-   measured.
+   8 mV off VXREF and RF_BIAS 18 to 22 mV behind VG. Both benches now
+   make the lna bench's tests and also require RF_BIAS within 10 uV of
+   VG, where a converged point gives under 1e-11 V. Any failed point
+   leaves the figure unprinted and ends the run with an error. The
+   forced case was run once through ``signoff sim`` at tt for each
+   bench, and both rows then read as not measured. The lna and
+   mismatch benches now make the same RF_BIAS test. The loop bench
+   cannot, because each AC analysis makes its own operating point, but
+   a fallback there lands within 0.005% of the converged currents, so
+   the margin is read at the same point.
+
+Slow operating points
+   Direct Newton and dynamic gmin stepping fail on the whole circuit,
+   so each operating point took about 1.2 s and the loop bench about
+   430 s a corner. Every bench that sweeps operating points (lna, loop,
+   dnl, pad, mismatch and the trim decks) now sets ``.options
+   rshunt=1e12 gminsteps=20``. The fixed gmin steps or the source
+   stepping behind them converge in a fraction of the time, and the
+   1 Tohm shunts move the LNA and pad currents by a few ppm (lna_bias
+   1.2802% against 1.2825% at tt, phase margin unchanged at 79.07
+   degrees) and leave RF_BIAS about 0.4 uV behind VG, well inside the
+   10 uV test.
 
 2 Reference spread and trim
 ===========================

@@ -176,7 +176,10 @@ passives and temperature.
        (sigma 0.79% at tt) adds to up to half a trim step (0.92%), and a
        die 1.4 sigma out already leaves the 2% of the trimmed reference.
      - serious
-     - COPYFIX
+     - Every distribution and OTA bias unit grows from W = 32, L = 2 to
+       W = 64, L = 4 at the same current, so the ratios stay counts of
+       one unit and the copy sigma halves (0.35% over 20 samples at tt).
+       The options weighed are in the design notes (section 1.2).
      - project rows ref_trimmed_mismatch (trim bench, 9.8 to 10.2 uA at
        1.62 and 1.98 V) and pad_mismatch (pad bench, at most 1.5%),
        each with 20 fixed-seed samples at tt
@@ -184,8 +187,13 @@ passives and temperature.
      - The dnl and pad benches counted an operating point that fell
        back to a transient one like any other.
      - minor
-     - OPFIX
-     - dnl and pad benches, OPTEST
+     - Every point must make a new operating point with a live
+       reference, X within 50 mV of VXREF and RF_BIAS within 10 uV of
+       VG, which a transient fallback misses by millivolts. A failed
+       point leaves the figure unprinted and fails the run. The lna and
+       mismatch benches make the same test.
+     - dnl and pad benches, with the fallback forced once by solver
+       options in a copy of each deck (design notes, section 1.6)
    * - M5
      - The loop gain at 1 kHz is 47.8 dB at fs, 1.62 V, 85 C, against
        the 60 dB that the design notes once set for a 0.1% loop error.
