@@ -450,8 +450,40 @@ below (the loop bench here covered widths 0, 1, 3, 7 and 15 only).
 
 The finger error stayed at or below 0.14% at every crossing. The only
 crossing failure met (the OTA's output swing at ss, 1.62 V, 85 C) is
-described in section 1.4 and was mended. None of the crossings is kept
-as a CI row yet.
+described in section 1.4 and was mended. That case is now held in CI
+by the slow_hot corner (ss, 1.62 V, 85 C, res and cap low), and ss with
+res high against ff with res low are the slow and fast corners, so
+every row now runs at the crossings of passives against transistors.
+
+The crossing outside the five corners, ff at 1.62 V and 85 C with res
+and cap low, was run again on the circuit with the width-step sequencer
+and the larger mirror unit, with a configuration of its own outside CI
+(schematic reference, one bench at a time). It met every row that was
+run there, and none is kept as a CI row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ff, 1.62 V, 85 C
+     - Limit
+   * - lna, bias error (%)
+     - 2.33 (before the larger mirror unit)
+     - 3
+   * - loop, phase margin (deg) / loop gain at 1 kHz (dB)
+     - 79.1 / 67.4
+     - 55
+   * - function, error (%) / step_peak
+     - 2.36 / 1.055
+     - 3 / 1.25
+   * - finger, error (%)
+     - 0.10
+     - 0.5
+   * - trim, largest step (%)
+     - 1.843
+     - 2
+
+The loop bench at fs, 1.62 V, 85 C gave 79.8 degrees and 56.1 dB.
 
 5 Reference layout
 ==================
