@@ -380,8 +380,9 @@ node of several Mohm, 40 to 60 dB), which gives 70 to 90 dB at DC. The
 lowest measured figure sits at the bottom of that range, as expected
 for the smallest replica gm (one unit at 0.3 mA).
 
-At fs, 1.62 V, 85 C the loop gain at 1 kHz falls to 47.8 dB, below the
-60 dB first set for the 0.1% loop error budget. That 60 dB assumed that
+At fs, 1.62 V, 85 C the loop gain at 1 kHz fell to 47.8 dB on the
+first circuit (56.1 dB on the current one, section 4), below the 60 dB
+first set for the 0.1% loop error budget. That 60 dB assumed that
 the loop leaves an error of 1/T on the current, which it does not. At
 DC the replica sinks exactly the leg current, because nothing else
 draws current from X, so a finite loop gain only leaves X away from
