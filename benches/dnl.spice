@@ -5,11 +5,6 @@
 .include benches/lna_core.spice
 .include benches/espyn_bench.spice
 
-* Fixed gmin steps with a 1 Tohm shunt on every node converge each
-* operating point in a fraction of the time that direct Newton and
-* dynamic gmin stepping take, and move the currents by a few ppm.
-.options rshunt=1e12 gminsteps=20
-
 * ----------------------------------------------------------------------
 * Supplies and code pins
 * ----------------------------------------------------------------------

@@ -5,11 +5,9 @@
 .include benches/lna_core.spice
 .include benches/espyn_bench.spice
 
-* Direct Newton and dynamic gmin stepping both fail here and cost
-* about 1.2 s an operating point. Twenty fixed gmin steps converge in
-* 0.2 s once every node has a 1 Tohm shunt, which moves the LNA current
-* by about 1e-5 of its value.
-.options rshunt=1e12 gminsteps=20
+* Direct Newton fails here and costs about 1 s an operating point
+* before gmin stepping takes over, so start with gmin stepping.
+.options noopiter
 
 * ----------------------------------------------------------------------
 * Supplies

@@ -2,11 +2,6 @@
 * trim_circuit.spice  Whole circuit, LNA and tester for trim
 * ----------------------------------------------------------------------
 
-* Fixed gmin steps with a 1 Tohm shunt on every node converge each
-* operating point in a fraction of the time that direct Newton and
-* dynamic gmin stepping take here, and move the currents by a few ppm.
-.options rshunt=1e12 gminsteps=20
-
 * ----------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------

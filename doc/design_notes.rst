@@ -299,17 +299,20 @@ Operating points taken on trust
    a fallback there lands within 0.005% of the converged currents, so
    the margin is read at the same point.
 
-Slow operating points
+Solver options that failed cold
    Direct Newton and dynamic gmin stepping fail on the whole circuit,
-   so each operating point took about 1.2 s and the loop bench about
-   430 s a corner. Every bench that sweeps operating points (lna, loop,
-   dnl, pad, mismatch and the trim decks) now sets ``.options
-   rshunt=1e12 gminsteps=20``. The fixed gmin steps or the source
-   stepping behind them converge in a fraction of the time, and the
-   1 Tohm shunts move the LNA and pad currents by a few ppm (lna_bias
-   1.2802% against 1.2825% at tt, phase margin unchanged at 79.07
-   degrees) and leave RF_BIAS about 0.4 uV behind VG, well inside the
-   10 uV test.
+   so each operating point takes about 1.2 s and the loop bench about
+   430 s a corner. ``.options rshunt=1e12 gminsteps=20`` cut that by
+   about 40% at tt with the same figures (lna_bias 1.2802% against
+   1.2825%, phase margin 79.07 degrees), but at slow and fast_cold the
+   fixed gmin steps and the source stepping behind them failed, the
+   operating points fell back to transient ones, and the RF_BIAS test
+   above stopped the lna, loop, dnl and pad runs there (a full
+   ``signoff run signoff/espyn.toml`` on a clean clone). The benches
+   are back on their first solver settings (noopiter in the lna, loop
+   and mismatch benches, the defaults elsewhere), which converged at
+   every corner. A run with noopiter at slow over nine lna points
+   showed no fallback.
 
 2 Reference spread and trim
 ===========================
