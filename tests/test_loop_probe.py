@@ -1,13 +1,12 @@
 # ----------------------------------------------------------------------
 # test_loop_probe.py  Tian probe code of the loop bench
 # ----------------------------------------------------------------------
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+import spice_case
 
 ROOT = Path(__file__).resolve().parents[1]
 LOOP = ROOT / "benches" / "loop.spice"
@@ -24,16 +23,7 @@ def probe_block():
 
 
 def run_case(tmp_path, gain2):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    deck = CASE.read_text().replace("* MEASUREMENT", probe_block())
-    deck = deck.replace("{gain2}", gain2)
-    path = tmp_path / "case.spice"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    return result, figures
+    return spice_case.run_case(tmp_path, CASE, probe_block(), {"gain2": gain2})
 
 
 def closed_form():

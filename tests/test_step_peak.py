@@ -1,12 +1,11 @@
 # ----------------------------------------------------------------------
 # test_step_peak.py  Step peak code of the function bench
 # ----------------------------------------------------------------------
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import spice_case
 
 ROOT = Path(__file__).resolve().parents[1]
 FUNCTION = ROOT / "benches" / "function.spice"
@@ -21,16 +20,8 @@ def peak_block():
 
 
 def run_case(tmp_path, first, second, iref):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    deck = CASE.read_text().replace("* MEASUREMENT", peak_block())
-    deck = deck.replace("{first}", first).replace("{second}", second).replace("{iref}", iref)
-    path = tmp_path / "case.spice"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    return result, figures
+    return spice_case.run_case(tmp_path, CASE, peak_block(),
+                               {"first": first, "second": second, "iref": iref})
 
 
 @pytest.mark.parametrize("first, second", [("3.0m", "2.5m"), ("2.5m", "3.0m")])
