@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------
 # trim.py  Production trim of the reference, and its figures
 # ----------------------------------------------------------------------
+import csv
 import math
 import os
 import re
@@ -11,15 +12,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
+sys.path.insert(0, str(ROOT))
 
-TARGET_UA = 10.0
-TRIM_VDD = 1.80
-TRIM_TEMP = 27
-CODES = range(32)
+from espyn.trim import (  # noqa: E402
+    CODES, RESET_CODE, TEST_TEMP_C, TEST_VDD_V, TrimError, pick_code, read_log, run_procedure,
+)
 
-# The reset code is the middle of the range, so an untrimmed part
-# sits near 10 uA when its core current is typical.
-RESET_CODE = 16
+TRIM_VDD = TEST_VDD_V
+TRIM_TEMP = TEST_TEMP_C
+TESTER_LOG = "tester_log.csv"
 
 # The reference always comes from the netlist under test, which may be
 # extracted. The other cells come from ip/ when the configuration lists
@@ -96,16 +97,6 @@ def read_points(log, tag, keys, columns):
 # ----------------------------------------------------------------------
 # Arithmetic
 # ----------------------------------------------------------------------
-def nearest_code(pad_ua, target_ua=TARGET_UA):
-    """Code whose pad current is nearest the target; ties go low."""
-    if not pad_ua:
-        raise BenchError("no pad readings")
-    for code, value in pad_ua.items():
-        if value <= 0:
-            raise BenchError(f"pad current at code {code} is {value} uA")
-    return min(sorted(pad_ua), key=lambda code: abs(pad_ua[code] - target_ua))
-
-
 def largest_step_pct(current_by_code):
     """Largest step between adjacent codes, in % of the lower code."""
     codes = sorted(current_by_code)
@@ -142,8 +133,8 @@ def retarget_header(text, vdd, temp):
     for pattern, name in ((temp_line, ".temp"), (vdd_line, ".param vdd")):
         if len(pattern.findall(text)) != 1:
             raise BenchError(f"header must hold exactly one {name} line")
-    text = temp_line.sub(f".temp {temp}", text)
-    return vdd_line.sub(f".param vdd={vdd}", text)
+    text = temp_line.sub(f".temp {temp:g}", text)
+    return vdd_line.sub(f".param vdd={vdd:g}", text)
 
 
 def cell_includes(netlist_text, ip=ROOT / "ip"):
@@ -185,6 +176,41 @@ def run_deck(workdir, name, text):
     return log
 
 
+# ----------------------------------------------------------------------
+# Production trim
+# ----------------------------------------------------------------------
+def write_tester_log(path, rows):
+    """Rows of (code, pad_ua, temp_c, vdd_v) as a tester log."""
+    with open(path, "w", newline="") as log:
+        writer = csv.writer(log)
+        writer.writerow(["code", "pad_ua", "temp_c", "vdd_v"])
+        for code, pad_ua, temp_c, vdd_v in rows:
+            writer.writerow([code, f"{pad_ua:.9g}", f"{temp_c:.6g}", f"{vdd_v:.6g}"])
+
+
+def production_trim(workdir, header, netlist, cells):
+    """Trim code and pad readings, taken one deck a code as the tester would."""
+    rows = []
+
+    def read_pad(code):
+        log = run_deck(workdir, f"trim_search_{code}", fill(
+            "trim_search.spice", HEADER=header, NETLIST=netlist, CELLS=cells, CODES=code))
+        pad, temp_c, vdd_v = read_points(log, "pad_point", [(code,)], 3)[(code,)]
+        rows.append((code, 1e6 * pad, temp_c, vdd_v))
+        return 1e6 * pad
+
+    code, _ = run_procedure(read_pad)
+
+    # The pick that counts is the one made from the log, which also holds
+    # the simulated temperature and supply for the procedure to check.
+    log_path = workdir / TESTER_LOG
+    write_tester_log(log_path, rows)
+    picked = pick_code(read_log(log_path))
+    if picked != code:
+        raise BenchError(f"{TESTER_LOG} gives code {picked}, the readings gave {code}")
+    return picked, {row[0]: row[1] for row in rows}
+
+
 def environment(name):
     value = os.environ.get(name, "")
     if not value:
@@ -210,11 +236,7 @@ def main():
     # production trim at 27 C and 1.80 V, whatever the run's own supply
     trim_header = workdir / "trim_header.spice"
     trim_header.write_text(retarget_header(header.read_text(), TRIM_VDD, TRIM_TEMP))
-    log = run_deck(workdir, "trim_search", fill(
-        "trim_search.spice", HEADER=trim_header, NETLIST=netlist, CELLS=cells))
-    readings = read_points(log, "pad_point", [(code,) for code in CODES], 2)
-    pad_ua = {code: 1e6 * values[0] for (code,), values in readings.items()}
-    trimmed = nearest_code(pad_ua)
+    trimmed, pad_ua = production_trim(workdir, trim_header, netlist, cells)
 
     # reference and LNA at the run's own supply and temperature
     log = run_deck(workdir, "trim_measure", fill(
@@ -232,14 +254,15 @@ def main():
         "trim_step_pct": largest_step_pct(reference_ua),
         "range_error_pct": worst_error_pct(lna, LNA_UNIT_A),
     }
-    print(f"trim: code {trimmed} picked from pad {pad_ua[trimmed]:.4f} uA at "
-          f"{TRIM_VDD} V and {TRIM_TEMP} C; run at {vdd} V and {temp} C")
+    print(f"trim: code {trimmed} picked from {len(pad_ua)} pad readings, "
+          f"{pad_ua[trimmed]:.4f} uA at the code, at {TRIM_VDD:g} V and {TRIM_TEMP:g} C; "
+          f"run at {vdd} V and {temp} C")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OSError) as error:
+    except (BenchError, TrimError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         sys.exit(1)

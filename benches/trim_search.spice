@@ -1,4 +1,4 @@
-* trim_search.spice  Pad current at every trim code, 27 C and 1.80 V
+* trim_search.spice  Pad current at the asked trim codes, 27 C and 1.80 V
 
 * ----------------------------------------------------------------------
 * Models, cells and circuit
@@ -10,14 +10,17 @@
 .include benches/espyn_bench.spice
 .include benches/trim_circuit.spice
 
+* die temperature, read back for the tester log
+BTEMP     trim_temp 0     V=temper
+
 * ----------------------------------------------------------------------
-* Trim sweep
+* Pad readings
 * ----------------------------------------------------------------------
 .control
 set num_threads=1
 let supply = @vdd[dc]
 
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+foreach code @CODES@
   let bits = $code
   alter vtrim4 dc = supply*(floor(bits/16) % 2)
   alter vtrim3 dc = supply*(floor(bits/8) % 2)
@@ -26,8 +29,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter vtrim0 dc = supply*(bits % 2)
   op
   let pad = i(vtester)
-  let reference = i(v.xb.viref)
-  echo "pad_point $code $&pad $&reference"
+  let temperature = v(trim_temp)
+  echo "pad_point $code $&pad $&temperature $&supply"
 end
 .endc
 

@@ -22,40 +22,6 @@ def law_ua(code, scale=1.0):
 
 
 # ----------------------------------------------------------------------
-# Picking the code
-# ----------------------------------------------------------------------
-def test_nominal_table_picks_reset_code():
-    table = {code: law_ua(code) for code in range(32)}
-    assert trim.nearest_code(table) == 16
-
-
-def test_table_five_percent_low_picks_code_20():
-    # 0.95 x 10 x (54 + c) / 70 = 10 at c = 19.7
-    table = {code: law_ua(code, 0.95) for code in range(32)}
-    assert trim.nearest_code(table) == 20
-
-
-def test_nearest_code_ignores_order():
-    readings = {3: 9.70, 4: 10.04, 5: 10.21}
-    assert trim.nearest_code(readings) == 4
-    assert trim.nearest_code(dict(reversed(list(readings.items())))) == 4
-
-
-def test_nearest_code_below_and_above():
-    assert trim.nearest_code({7: 9.99, 8: 10.02}) == 7
-    assert trim.nearest_code({7: 9.97, 8: 10.02}) == 8
-
-
-def test_nearest_code_rejects_dead_or_empty_readings():
-    with pytest.raises(BenchError):
-        trim.nearest_code({0: 10.0, 1: 0.0})
-    with pytest.raises(BenchError):
-        trim.nearest_code({0: -10.0})
-    with pytest.raises(BenchError):
-        trim.nearest_code({})
-
-
-# ----------------------------------------------------------------------
 # Steps and errors
 # ----------------------------------------------------------------------
 def test_step_of_ideal_law_is_one_in_54():
@@ -198,8 +164,10 @@ if mode == "crash":
     sys.exit(1)
 law = lambda code, scale: scale * 1e-5 * (54 + code) / 70
 if "pad_point" in deck:
-    for code in range(32):
-        print(f"pad_point {{code}} {{law(code, 0.95):.6E}} {{law(code, 0.95):.6E}}")
+    temp = 85 if mode == "hot" else 27
+    for code in re.search(r"foreach code ([0-9 ]+)", deck).group(1).split():
+        code = int(code)
+        print(f"pad_point {{code}} {{law(code, 0.95):.6E}} {{temp}} 1.8")
 else:
     trimmed = int(re.search(r"let trimmed = (\\d+)", deck).group(1))
     for code in range(32):
@@ -248,14 +216,32 @@ def test_script_end_to_end_known_answer(tmp_path):
     assert values["trim_step_pct"] == pytest.approx(100 / 54, rel=1e-4)
     assert values["range_error_pct"] == pytest.approx(100 * abs(0.96 * 74 / 70 - 1), rel=1e-4)
     header = (tmp_path / "run" / "trim_header.spice").read_text()
-    assert ".temp 27" in header and ".param vdd=1.8" in header
+    assert ".temp 27\n" in header and ".param vdd=1.8\n" in header
 
 
-@pytest.mark.parametrize("mode", ["garbled", "crash"])
+def test_script_reads_only_the_codes_asked(tmp_path):
+    result = run_script(tmp_path, "good")
+    assert result.returncode == 0, result.stderr
+    # the reset code reads 9.5 uA, the law asks for code 20, which confirms
+    assert "code 20 picked from 2 pad readings" in result.stdout
+    decks = sorted(path.name for path in (tmp_path / "run").glob("trim_search_*.sp"))
+    assert decks == ["trim_search_16.sp", "trim_search_20.sp"]
+    log = (tmp_path / "run" / "tester_log.csv").read_text().splitlines()
+    assert log[0] == "code,pad_ua,temp_c,vdd_v"
+    assert [line.split(",")[0] for line in log[1:]] == ["16", "20"]
+    assert float(log[1].split(",")[1]) == pytest.approx(9.5, rel=1e-5)
+
+
+@pytest.mark.parametrize("mode", ["garbled", "crash", "hot"])
 def test_script_fails_on_bad_ngspice(tmp_path, mode):
     result = run_script(tmp_path, mode)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+def test_script_refuses_log_at_wrong_temperature(tmp_path):
+    result = run_script(tmp_path, "hot")
+    assert "temperature" in result.stderr
 
 
 def test_script_fails_without_environment():
