@@ -365,6 +365,78 @@ ramp, the core reaches 90% of its current within 1.1 us; from a 1 ms
 ramp it is up during the ramp. Once up, the start-up device carries
 5 pA or less.
 
+2.1 Production trim
+-------------------
+
+The production trim reads the pad copy of IREF at 27 C and 1.80 V and
+sets the code from the trim law I_REF = I_C (54 + TRIM) / 28. The first
+reading is taken at the reset code (16), where the law gives
+I_C = 0.4 x IREF. The law then gives the code nearest 10 uA, and the
+pad is read again at that code. If this reading lies within half a
+step (I_C / 28) of 10 uA the code stands. Otherwise the neighbour
+toward 10 uA is read, and the nearer of the two readings wins, with
+ties going to the lower code. A die therefore takes two or three
+readings. It is rejected when the law asks for a code more than half a
+step outside 0 to 31, or when a reading at the picked code or its
+neighbour lies more than three steps from 10 uA, because the pad then
+does not follow the law.
+
+The procedure is espyn/trim.py, and ``python3 -m espyn.trim LOG``
+prints the code of one die. The tester log is a CSV file with one
+reading a row, and its header names the columns below in any order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Unit
+     - Accepted values
+   * - code
+     - none
+     - integer, 0 to 31, once each
+   * - pad_ua
+     - uA
+     - positive and finite
+   * - temp_c
+     - C
+     - 27 +-2
+   * - vdd_v
+     - V
+     - 1.80 +-0.010
+
+A log that is empty, lacks a column or breaks any of these rules is
+refused with the fault named, and no code is given.
+
+The trim bench feeds the procedure from simulation, one deck a reading
+with the header moved to 27 C and 1.80 V. It writes the readings with
+the simulated temperature and supply to tester_log.csv in its run
+folder and picks the code from that log. The table below gives the
+readings on the extracted reference (``signoff sim signoff/espyn.toml
+trim`` with ``-j 1 --samples 0``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Readings, code: pad (uA)
+     - Code
+     - Trimmed at 1.62 / 1.98 V (uA)
+   * - tt
+     - 16: 10.170, 15: 10.026
+     - 15
+     - 10.015 / 10.037
+   * - fast
+     - 16: 11.953, 5: 10.087, 4: 9.917
+     - 4
+     - 9.906 / 9.927
+
+At fast the law asks for code 5, which reads 0.087 uA high, just over
+half a step (0.085 uA). Code 4 reads 0.083 uA low and wins. Both codes
+and all four figures equal those of the 32-code search that the bench
+ran before. The bench trims once at each of its three supply points,
+and each trim now takes 3 to 5 s in place of about 30 s. The bench
+went from 246 to 158 s at tt and from 217 to 158 s at fast.
+
 3 Loop gain and margin
 ======================
 
