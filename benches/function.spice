@@ -60,7 +60,7 @@ XB        VDD 0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 WIDTH3 WIDTH2 WIDTH1 WIDTH0
 XLNA      VLNA    0       RF_BIAS CAS3 CAS2 CAS1 CAS0 lna_core
 
 .control
-save i(vlna) i(v.xb.viref)
+save i(vlna) i(v.xb.viref) v(pw3) v(pw2) v(pw1) v(pw0) v(pc2) v(pc1) v(pc0)
 tran 20n 480u uic
 let ilna = -i(vlna)
 let iref = i(v.xb.viref)
@@ -138,5 +138,26 @@ while k < length(starts)
   let k = k + 1
 end
 echo "step_peak = $&peakworst"
+
+* curves on 100 ns steps, codes read from their sources
+let high = vecmax(v(pw3))/2
+set high = $&high
+set tranplot = $curplot
+setplot new
+let t = vector(4801)*100n
+setscale t
+let ilna = interpolate({$tranplot}.ilna)
+let iref = interpolate({$tranplot}.iref)
+let width = 8*(interpolate({$tranplot}.v(pw3)) gt $high)
+let width = width + 4*(interpolate({$tranplot}.v(pw2)) gt $high)
+let width = width + 2*(interpolate({$tranplot}.v(pw1)) gt $high)
+let width = width + (interpolate({$tranplot}.v(pw0)) gt $high)
+let current = 4*(interpolate({$tranplot}.v(pc2)) gt $high)
+let current = current + 2*(interpolate({$tranplot}.v(pc1)) gt $high)
+let current = current + (interpolate({$tranplot}.v(pc0)) gt $high)
+echo "# columns time ilna iref width current" > function_curve.dat
+set wr_singlescale
+set appendwrite
+wrdata function_curve.dat ilna iref width current
 .endc
 .end

@@ -66,6 +66,7 @@ set worst = 0
 set worstoff = 0
 set failed = 0
 set previous = $curplot
+echo "# columns width current ilna iref" > lna_points.dat
 
 * ----------------------------------------------------------------------
 * Code sweep
@@ -112,6 +113,7 @@ foreach current 0 1 2 3 4 5 6 7
           if error > $worst
             set worst = "$&error"
           end
+          echo "$width $current $&ilna $&iref" >> lna_points.dat
           if $width = 15 and $current = 7
             echo "lna_w15_c7_error_pct = $&error"
           end

@@ -125,6 +125,14 @@ foreach current 1 2 3 4 5 6 7
         let density_rb = 1e9*vecmax(sqrt(rb))
         if density > $worst
           set worst = "$&density"
+          let rest_density = sqrt(rest)
+          let total_density = onoise_spectrum
+          echo "# width $width" > noise_worst.dat
+          echo "# current $current" >> noise_worst.dat
+          echo "# columns frequency rest total" >> noise_worst.dat
+          set wr_singlescale
+          set appendwrite
+          wrdata noise_worst.dat rest_density total_density
         end
         if density_rb > $worstrb
           set worstrb = "$&density_rb"

@@ -45,7 +45,7 @@ XB        VDD 0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 WIDTH3 WIDTH2 WIDTH1 WIDTH0
 XLNA      VLNA    0       RF_BIAS CAS3 CAS2 CAS1 CAS0 lna_core
 
 .control
-save i(vlna) i(v.xb.viref) v(pvdd) v(pramp)
+save i(vlna) i(v.xb.viref) v(pvdd) v(pramp) v(vdd)
 
 * programmed current from the settled operating point
 op
@@ -78,5 +78,21 @@ let settle = 100 * abs(i_settle / i_final - 1)
 let final = 100 * abs(i_final / $iprog - 1)
 echo "settle_error_pct = $&settle"
 echo "final_error_pct = $&final"
+
+* curves on 2001 even steps
+let ramp = $tstop - 250u
+set ramp = $&ramp
+set tranplot = $curplot
+setplot new
+let t = vector(2001)*$tstop/2000
+setscale t
+let ilna = interpolate({$tranplot}.ilna)
+let vdd = interpolate({$tranplot}.v(vdd))
+echo "# ramp $ramp" > startup_curve.dat
+echo "# programmed $iprog" >> startup_curve.dat
+echo "# columns time ilna vdd" >> startup_curve.dat
+set wr_singlescale
+set appendwrite
+wrdata startup_curve.dat ilna vdd
 .endc
 .end
