@@ -157,6 +157,14 @@ foreach test 0 2
         else
           if margin < $worst
             set worst = "$&margin"
+            echo "# test $test" > loop_test{$test}.dat
+            echo "# width $width" >> loop_test{$test}.dat
+            echo "# current $current" >> loop_test{$test}.dat
+            echo "# margin $&margin" >> loop_test{$test}.dat
+            echo "# columns frequency magnitude phase" >> loop_test{$test}.dat
+            set wr_singlescale
+            set appendwrite
+            wrdata loop_test{$test}.dat magnitude phase
           end
           if low < $worstlow
             set worstlow = "$&low"
