@@ -8,7 +8,7 @@ CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES        := finger lna loop dnl pad trim startup supply function gm noise
 HEADER         := | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 
-.PHONY: all tt test pytest signoff layout clean
+.PHONY: all tt test pytest signoff layout plots clean
 
 all: tt
 
@@ -37,6 +37,14 @@ tt: layout
 	done; \
 	cat build/tt_table.md; \
 	if [ -n "$$failed" ]; then echo "benches that did not run:$$failed (logs in build/tt_*.log)"; exit 1; fi
+
+# ----------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------
+# The loop bench runs at every corner to find the lowest margin, which
+# takes most of the half hour that this target needs.
+plots: layout
+	$(PYTHON) tools/plots.py
 
 # ----------------------------------------------------------------------
 # CI
