@@ -200,11 +200,14 @@ def save(figure, name, caption):
 
     # A 256-colour palette keeps each picture to a few tens of kB.
     picture = PIL.Image.open(buffer).convert("RGB").quantize(colors=256)
+    return DOC / name, picture
+
+
+def write(pictures):
     information = PIL.PngImagePlugin.PngInfo()
     information.add_text("Software", "tools/plots.py")
-    path = DOC / name
-    picture.save(ROOT / path, optimize=True, pnginfo=information)
-    return path
+    for path, picture in pictures:
+        picture.save(ROOT / path, optimize=True, pnginfo=information)
 
 
 # ----------------------------------------------------------------------
@@ -456,10 +459,12 @@ def main():
         for run in (typical, trim, loop):
             run.run(arguments.cores)
 
-    made = [plot_lna(typical), plot_trim(trim), plot_loop(loop),
-            plot_startup(typical), plot_steps(typical), plot_noise(typical)]
+    # every plot is drawn before any is written
+    pictures = [plot_lna(typical), plot_trim(trim), plot_loop(loop),
+                plot_startup(typical), plot_steps(typical), plot_noise(typical)]
+    write(pictures)
     print(f"plots: made in {time.monotonic() - started:.0f} s")
-    for path in made:
+    for path, _ in pictures:
         print(f"  {path}")
     print(f"  {LAYOUT} (make layout)")
 
