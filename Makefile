@@ -42,7 +42,7 @@ tt: layout
 # Datasheet plots
 # ----------------------------------------------------------------------
 # The loop bench runs at every corner to find the lowest margin, which
-# takes most of the half hour that this target needs.
+# takes about 14 of the 22 minutes that this target needs on two cores.
 plots: layout
 	$(PYTHON) tools/plots.py
 
