@@ -27,14 +27,14 @@ LEVEL_CURRENT = 1e-7      # below this a sweep point is leakage
 # ----------------------------------------------------------------------
 # Block runs
 # ----------------------------------------------------------------------
-def bias_parameters(workdir, header, netlist):
+def bias_parameters(workdir, header, netlist, codes=CURRENT_CODES):
     log = run_deck(workdir, "model_bias", fill(
         "model_bias.spice", HEADER=header, NETLIST=netlist,
-        CURRENTS=" ".join(str(code) for code in CURRENT_CODES)))
+        CURRENTS=" ".join(str(code) for code in codes)))
     law = read_points(log, "trim_point", [(0,), (31,), (16,)], 1)
     core, fixed = model.trim_law(law[(0,)][0], law[(31,)][0])
     loops = {}
-    for code in CURRENT_CODES:
+    for code in codes:
         table = read_table(workdir / f"bias_{code}", ["leg", "drain", "gate", "reference"])
         loops[code] = model.Loop(gate=table["gate"], drain=table["drain"],
                                  leg=table["leg"], reference=table["reference"])
