@@ -3,17 +3,16 @@
 # trim.py  Production trim of the reference, and its figures
 # ----------------------------------------------------------------------
 import csv
-import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches"
 sys.path.insert(0, str(ROOT))
 
+from espyn.spice import (  # noqa: E402
+    SpiceError as BenchError, environment, fill, read_points, run_deck, to_number,
+)
 from espyn.trim import (  # noqa: E402
     CODES, RESET_CODE, TEST_TEMP_C, TEST_VDD_V, TrimError, pick_code, read_log, run_procedure,
 )
@@ -30,68 +29,6 @@ OTHER_CELLS = ("espyn_dist", "espyn_replica", "espyn_ota", "espyn_mux")
 LNA_UNIT_A = 0.3e-3
 CURRENT_CODES = range(1, 8)
 WIDTH_CODES = (0, 15)
-
-# ngspice lines that mean a run cannot be trusted. A failed operating
-# point falls back to a transient one, which is caught here too.
-FATAL = re.compile(
-    r"^\s*Error|Transient op|singular matrix|[Tt]imestep too small|No Convergence",
-    re.MULTILINE,
-)
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-# ----------------------------------------------------------------------
-# Reading ngspice output
-# ----------------------------------------------------------------------
-def check_log(log):
-    """Raise if the ngspice log shows an error or a fallback."""
-    found = FATAL.search(log)
-    if found:
-        line = log[log.rfind("\n", 0, found.start()) + 1:].splitlines()[0]
-        raise BenchError(f"ngspice reported: {line.strip()}")
-
-
-def to_number(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"not a finite number: {text!r}")
-    return value
-
-
-def read_points(log, tag, keys, columns):
-    """Return {key: [values]} from lines 'tag k1 .. kn v1 .. vm'.
-
-    keys is the exact set of keys expected (tuples of ints); every one
-    must appear once, with `columns` numbers after it.
-    """
-    expected = set(keys)
-    width = len(next(iter(expected)))
-    points = {}
-    for line in log.splitlines():
-        fields = line.split()
-        if not fields or fields[0] != tag:
-            continue
-        if len(fields) != 1 + width + columns:
-            raise BenchError(f"garbled line: {line!r}")
-        try:
-            key = tuple(int(field) for field in fields[1:1 + width])
-        except ValueError:
-            raise BenchError(f"garbled line: {line!r}") from None
-        if key not in expected:
-            raise BenchError(f"unexpected point {key} in {line!r}")
-        if key in points:
-            raise BenchError(f"point {key} printed twice")
-        points[key] = [to_number(field) for field in fields[1 + width:]]
-    missing = sorted(expected - set(points))
-    if missing:
-        raise BenchError(f"{len(missing)} {tag} lines missing, first {missing[0]}")
-    return points
 
 
 # ----------------------------------------------------------------------
@@ -151,31 +88,6 @@ def cell_includes(netlist_text, ip=ROOT / "ip"):
     return "\n".join(lines)
 
 
-def fill(template, **values):
-    text = (BENCHES / template).read_text()
-    for name, value in values.items():
-        text = text.replace(f"@{name}@", str(value))
-    left = re.search(r"@[A-Z]+@", text)
-    if left:
-        raise BenchError(f"{template}: {left.group(0)} not filled")
-    return text
-
-
-def run_deck(workdir, name, text):
-    deck = workdir / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(
-        ["ngspice", "-b", deck.name],
-        cwd=workdir, capture_output=True, text=True,
-    )
-    log = result.stdout + result.stderr
-    (workdir / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} on {name}")
-    check_log(log)
-    return log
-
-
 # ----------------------------------------------------------------------
 # Production trim
 # ----------------------------------------------------------------------
@@ -209,13 +121,6 @@ def production_trim(workdir, header, netlist, cells):
     if picked != code:
         raise BenchError(f"{TESTER_LOG} gives code {picked}, the readings gave {code}")
     return picked, {row[0]: row[1] for row in rows}
-
-
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def main():

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import trim  # noqa: E402
+from espyn import spice  # noqa: E402
 from trim import BenchError  # noqa: E402
 
 
@@ -77,19 +78,19 @@ def pad_log(codes=range(32)):
 
 
 def test_read_points_known_table():
-    points = trim.read_points(pad_log(), "pad_point", [(code,) for code in range(32)], 2)
+    points = spice.read_points(pad_log(), "pad_point", [(code,) for code in range(32)], 2)
     assert points[(16,)][0] == pytest.approx(10e-6, rel=1e-6)
     assert points[(0,)][1] == pytest.approx(law_ua(0) * 1e-6, rel=1e-6)
 
 
 def test_read_points_missing_line_fails():
     with pytest.raises(BenchError, match="missing"):
-        trim.read_points(pad_log(range(31)), "pad_point", [(code,) for code in range(32)], 2)
+        spice.read_points(pad_log(range(31)), "pad_point", [(code,) for code in range(32)], 2)
 
 
 def test_read_points_empty_log_fails():
     with pytest.raises(BenchError):
-        trim.read_points("", "pad_point", [(code,) for code in range(32)], 2)
+        spice.read_points("", "pad_point", [(code,) for code in range(32)], 2)
 
 
 @pytest.mark.parametrize("bad", [
@@ -101,12 +102,12 @@ def test_read_points_empty_log_fails():
 ])
 def test_read_points_garbled_line_fails(bad):
     with pytest.raises(BenchError):
-        trim.read_points(pad_log() + bad + "\n", "pad_point", [(code,) for code in range(32)], 2)
+        spice.read_points(pad_log() + bad + "\n", "pad_point", [(code,) for code in range(32)], 2)
 
 
 def test_read_points_duplicate_fails():
     with pytest.raises(BenchError, match="twice"):
-        trim.read_points(pad_log() + "pad_point 3 1e-5 1e-5\n", "pad_point",
+        spice.read_points(pad_log() + "pad_point 3 1e-5 1e-5\n", "pad_point",
                          [(code,) for code in range(32)], 2)
 
 
@@ -118,11 +119,11 @@ def test_read_points_duplicate_fails():
 ])
 def test_check_log_flags_failures(text):
     with pytest.raises(BenchError):
-        trim.check_log("Circuit: trim\n" + text)
+        spice.check_log("Circuit: trim\n" + text)
 
 
 def test_check_log_passes_gmin_stepping():
-    trim.check_log("Warning: Dynamic gmin stepping failed\n"
+    spice.check_log("Warning: Dynamic gmin stepping failed\n"
                    "Note: True gmin stepping completed\n" + pad_log())
 
 
