@@ -16,6 +16,11 @@ from espyn.spice import (  # noqa: E402
 
 CURRENT_CODES = (1, 7)
 
+# RF_BIAS noise is judged from 1 to 5 MHz, and is largest with one
+# replica finger at the lowest current.
+NOISE_POINT = (0, 1)
+NOISE_BAND = (1e6, 5e6)
+
 # Drain voltages of the two device sweeps: X is bracketed around
 # VDD - 0.3 V, and the LNA drain sits below VDD by its coil's drop.
 REPLICA_DRAINS = (0.25, 0.35)
@@ -77,6 +82,23 @@ def device_curves(workdir, header, netlist, supply):
     return finger, unit, grounded, lifted, replica_source, coil_source
 
 
+def noise_densities(workdir, header, netlist, point):
+    """Densities and |H| at a point, as arrays over one frequency grid."""
+    run_deck(workdir, "model_noise", fill(
+        "model_noise.spice", HEADER=header, NETLIST=netlist,
+        GATE=f"{point.gate:.6f}", DRAIN=f"{point.drain:.6f}", CURRENT=point.current))
+    tables = {name: read_table(workdir / f"noise_{name}", [column]) for name, column in (
+        ("replica", "replica_input"), ("leg", "leg"),
+        ("isolation", "isolation_noise"), ("transfer", "isolation_gain"))}
+    frequency = tables["replica"]["scale"]
+    for name, table in tables.items():
+        if table["scale"].shape != frequency.shape or np.any(
+                abs(table["scale"] / frequency - 1) > 1e-6):
+            raise SpiceError(f"noise_{name} is not on the replica's frequency grid")
+    return (frequency, tables["replica"]["replica_input"], tables["leg"]["leg"],
+            tables["isolation"]["isolation_noise"], tables["transfer"]["isolation_gain"])
+
+
 def circuit_points(workdir, header, netlist):
     log = run_deck(workdir, "model_circuit", fill(
         "model_circuit.spice", HEADER=header, NETLIST=netlist,
@@ -118,6 +140,23 @@ def main():
               f"{100 * point.degeneration_term:+.3f}%  X {point.drain:.4f}/{values[2]:.4f} V "
               f"VG {point.gate:.4f}/{values[4]:.4f} V")
 
+    # RF_BIAS noise at the worst code
+    point = circuit.predict(*NOISE_POINT)
+    frequency, replica, leg, isolation, transfer = noise_densities(
+        workdir, header, netlist, point)
+    transconductance = finger.near.gm_over_id(point.finger_current) * point.finger_current
+    reference = model.reference_noise(leg, transconductance)
+    total = model.rf_bias_noise(transfer, replica, reference, isolation)
+    band = (frequency >= NOISE_BAND[0]) & (frequency <= NOISE_BAND[1] * (1 + 1e-9))
+    if band.sum() < 2:
+        raise SpiceError("the noise grid holds too few points from 1 to 5 MHz")
+    worst = int(np.argmax(np.where(band, total, -1)))
+    print(f"noise at WIDTH={NOISE_POINT[0]} CUR={NOISE_POINT[1]}, "
+          f"{frequency[worst] / 1e6:.2f} MHz: total {1e9 * total[worst]:.3f}, replica "
+          f"{1e9 * transfer[worst] * replica[worst]:.3f}, reference "
+          f"{1e9 * transfer[worst] * reference[worst]:.3f}, R_ISO "
+          f"{1e9 * isolation[worst]:.3f} nV/rtHz")
+
     law_reference = model.reference_current(core, model.RESET_CODE, fixed)
     figures = {
         "lna_error_pct": model.worst_error_pct(predicted, transistors),
@@ -126,6 +165,7 @@ def main():
         "law_error_pct": 100 * abs(law_reference / reset_reference - 1),
         "replica_source_ohm": replica_source,
         "coil_source_ohm": coil_source,
+        "vn_nv": 1e9 * total[worst],
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

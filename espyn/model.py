@@ -18,7 +18,6 @@ LEG_RATIO = 0.6           # leg current per current code, in I_REF
 UNIT_RATIO = 50           # LNA unit against one replica finger
 WIDTH_CODES = range(16)
 
-BOLTZMANN = 1.380649e-23
 
 
 class ModelError(ValueError):
@@ -327,34 +326,21 @@ def worst_error_pct(model, transistors):
 # ----------------------------------------------------------------------
 # RF_BIAS noise at the LNA gate
 # ----------------------------------------------------------------------
-def isolation_filter(frequency, isolation, decoupling):
-    """|1 / (1 + j 2 pi f R_ISO C_D)|."""
-    return 1 / np.sqrt(1 + (2 * np.pi * frequency * isolation * decoupling) ** 2)
+def reference_noise(leg_density, transconductance):
+    """Leg current noise referred to VG through the replica's gm, V/rtHz."""
+    return np.asarray(leg_density, float) / positive("replica gm", transconductance)
 
 
-def resistor_noise(temperature_c, resistance):
-    """4 k T R, in V^2/Hz."""
-    return 4 * BOLTZMANN * (temperature_c + 273.15) * positive("R", resistance)
-
-
-def replica_noise(frequency, thermal, flicker_corner):
-    """Replica input-referred noise, white with a 1/f corner, V^2/Hz."""
-    return thermal * (1 + flicker_corner / np.asarray(frequency, float))
-
-
-def reference_noise(current_density, transconductance):
-    """Leg current noise referred to VG through the replica gm, V^2/Hz."""
-    return current_density / positive("replica gm", transconductance) ** 2
-
-
-def rf_bias_noise(frequency, replica, reference, isolation, decoupling, temperature_c):
+def rf_bias_noise(transfer, replica, reference, isolation):
     """RF_BIAS noise density at the LNA gate, V/rtHz.
 
     The loop holds VG at the replica's input noise plus the leg noise
-    referred through gm. R_ISO and C_D filter that, and add R_ISO's own
-    noise through the same pole.
+    referred through gm, well inside its bandwidth. R_ISO and C_D pass
+    that with the transfer |H|, and R_ISO adds its own filtered noise.
+    All densities are in V/rtHz at the same frequencies.
     """
-    gain = isolation_filter(frequency, isolation, decoupling) ** 2
-    loop = (replica + reference) * gain
-    own = resistor_noise(temperature_c, isolation) * gain
-    return np.sqrt(loop + own)
+    transfer, replica, reference, isolation = (
+        np.asarray(value, float) for value in (transfer, replica, reference, isolation))
+    if not transfer.shape == replica.shape == reference.shape == isolation.shape:
+        raise ModelError("noise densities must share their frequencies")
+    return np.sqrt(transfer ** 2 * (replica ** 2 + reference ** 2) + isolation ** 2)

@@ -228,19 +228,22 @@ def test_product_equals_its_terms():
 # ----------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------
-def test_isolation_pole_and_resistor_noise():
-    corner = 1 / (2 * math.pi * 100e3 * 20e-12)
-    assert model.isolation_filter(corner, 100e3, 20e-12) == pytest.approx(1 / math.sqrt(2))
-    # 100 kohm at 27 C: 40.7 nV/rtHz
-    assert math.sqrt(model.resistor_noise(27, 100e3)) == pytest.approx(40.7e-9, rel=1e-3)
+def test_rf_bias_noise_adds_its_terms_in_power():
+    # 3 and 4 nV through a transfer of one, with no R_ISO noise: 5 nV
+    total = model.rf_bias_noise([1.0], [3e-9], [4e-9], [0.0])
+    assert total[0] == pytest.approx(5e-9)
+    # a transfer of one half halves the loop's share only
+    total = model.rf_bias_noise([0.5], [6e-9], [8e-9], [3e-9])
+    assert total[0] == pytest.approx(math.sqrt(25e-18 + 9e-18))
 
 
-def test_rf_bias_noise_adds_its_terms():
-    # far below the pole the filter is one, so the densities add
-    total = model.rf_bias_noise(1.0, 4e-18, 5e-18, 100e3, 20e-12, 27)
-    assert total ** 2 == pytest.approx(9e-18 + model.resistor_noise(27, 100e3), rel=1e-6)
-    assert model.replica_noise(1e3, 1e-18, 1e4) == pytest.approx(11e-18)
-    assert model.reference_noise(1e-24, 1e-3) == pytest.approx(1e-18)
+def test_reference_noise_and_refusals():
+    # 1 pA/rtHz through 100 uS is 10 nV/rtHz
+    assert model.reference_noise([1e-12], 100e-6)[0] == pytest.approx(10e-9)
+    with pytest.raises(ModelError):
+        model.reference_noise([1e-12], 0.0)
+    with pytest.raises(ModelError):
+        model.rf_bias_noise([1.0, 1.0], [1e-9], [1e-9], [1e-9])
 
 
 # ----------------------------------------------------------------------
