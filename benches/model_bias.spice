@@ -80,7 +80,7 @@ foreach current @CURRENTS@
   let vxref = v(xota.vxref)
   let reference = i(viref)
   echo "drain_reference $current $&vxref $&reference"
-  dc voff 0.3 1.1 0.04
+  dc voff 0.3 1.1 0.2
   let leg = i(vleg)
   let drain = v(x)
   let drain_reference = v(xota.vxref)

@@ -97,7 +97,7 @@ foreach current 1 2 3 4 5 6 7
     alter vcur1 dc = $&level
     let level = ($current - 2*floor($current/2))*$supply
     alter vcur0 dc = $&level
-    noise v(xlna.g) vnref dec 10 1meg 5meg 1
+    noise v(xlna.g) vnref lin 5 1meg 5meg 1
     strcmp done $curplot noise2
     if $done ne 0
       echo "noise: no result at WIDTH=$width CUR=$current"

@@ -53,11 +53,13 @@ let tstop = v(pramp) + 250u
 let tsettle = v(pramp) + 50u
 let tearly = tsettle - 1u
 let tavg = tstop - 10u
+let tmax = 20n + v(pramp) / 5000
 set vdd_set = $&v(pvdd)
 set tstop = $&tstop
 set tsettle = $&tsettle
 set tearly = $&tearly
 set tavg = $&tavg
+set tmax = $&tmax
 dc vsup $vdd_set $vdd_set 1 vlna $vdd_set $vdd_set 1
 let iref_op = i(v.xb.viref)
 if iref_op < 5e-6
@@ -68,7 +70,9 @@ let iprog = 50 * 0.6 * 7 * iref_op
 set iprog = $&iprog
 
 * ramp from every node at zero
-tran 20n $tstop uic
+* The largest step grows with the ramp (220 ns for 1 ms), because a
+* 20 ns step over the whole slow ramp cost most of the bench's time.
+tran 20n $tstop 0 $tmax uic
 let ilna = -i(vlna)
 * averaged over the microsecond before the 50 us point, to read through
 * the coils' numerical ringing without crediting later settling

@@ -10,6 +10,10 @@
 .include benches/espyn_bench.spice
 .include benches/trim_circuit.spice
 
+* Direct Newton fails on the whole circuit and costs about 1 s an
+* operating point before gmin stepping takes over, so start with it.
+.options noopiter
+
 .control
 set num_threads=1
 let supply = @vdd[dc]

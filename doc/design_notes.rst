@@ -990,3 +990,213 @@ slow only.
      - 1.326
      - 0.128
      - not run
+
+7 Model and yield
+=================
+
+7.1 Model terms
+---------------
+
+espyn/model.py writes the LNA current at one width and current code as
+the programmed value times three terms, each taken from block runs at
+the corner of the run:
+
+.. math::
+
+   I_{LNA} = 50 \cdot 0.6\,CUR \cdot I_{REF}\,(1 + e_{leg})(1 + e_{drain})(1 + e_{deg}),
+   \qquad I_{REF} = I_C \, (N_0 + TRIM) / 28
+
+The model bench (benches/model.py) takes its parameters from four decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Block run
+     - Parameters
+   * - model_bias
+     - reference, distribution, OTA and mux, with a transconductance
+       from VG into X in place of the replica so the loop stays closed
+     - I_C and N0 from codes 0 and 31, the leg ratio and X against VG
+       at each current code (the loop's residual)
+   * - model_finger
+     - replica at WIDTH 0 with X at VDD - 0.25 V and VDD - 0.35 V, the
+       LNA's fixed unit at VDD, and a bare finger with its source at 0
+       and at 10 mV
+     - one finger's and one unit's current against their own VGS, the
+       drain sensitivity, R_REP, R_LS, R_LD and the body coefficient
+   * - model_noise
+     - replica input noise, leg current noise and R_ISO into the LNA's
+       decoupling, each at the operating point the model predicts
+     - noise densities and the R_ISO and C_D transfer
+   * - model_circuit
+     - whole circuit with lna_core at the 16 width codes for CUR 1 and 7
+     - the transistor currents the model is judged against
+
+The replica gate is solved so that 1 + WIDTH fingers, each at its drain
+X and with its source lifted by the leg current through R_REP, carry the
+leg current. The LNA current at that gate is solved with its own source
+drop across R_LS and the other units' drop across R_LD. The drain term
+is one LNA unit against 50 fingers at the same VGS and their own drain
+voltages. The degeneration term holds the rest, that is the difference
+of the two source drops with the body effect. The terms at tt, from
+``signoff sim signoff/espyn.toml model --corner tt`` on the schematic
+with the extracted reference, are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - e_leg (%)
+     - e_drain (%)
+     - e_deg (%)
+     - Model against transistors (%)
+   * - WIDTH 0, CUR 1
+     - -0.103
+     - +1.302
+     - -0.014
+     - -0.03
+   * - WIDTH 0, CUR 7
+     - -0.105
+     - +0.817
+     - -0.035
+     - -0.03
+   * - WIDTH 15, CUR 1
+     - -0.101
+     - +1.406
+     - -0.022
+     - -0.03
+   * - WIDTH 15, CUR 7
+     - -0.102
+     - +1.312
+     - -0.108
+     - -0.04
+
+The drain term is the largest. X sits 0.3 V below the LNA drain, and the
+cascodes pass 0.8 to 1.4% of that into the finger current. The model
+row holds the worst of the 32 points to 1%. In the run of
+``signoff sim signoff/espyn.toml model`` at the five corners the worst
+was 0.066% (fast_cold), and CI gives the figures in the datasheet.
+
+The noise part follows the same route. The loop holds VG at the replica
+input noise plus the leg noise over the replica's gm, R_ISO and C_D pass
+that with their transfer, and R_ISO adds its own noise through the same
+pole. At WIDTH 0 and CUR 1, 1 MHz, tt, the model gives 8.13 nV/rtHz
+(replica 6.94, reference 1.84, R_ISO 3.81), against 7.49 nV/rtHz from
+the noise bench on the whole circuit. The model leaves out the OTA's own
+noise and takes the loop gain as large at 1 MHz, where the loop still
+has a gain of a few. It prints this figure (model.vn_nv) beside the
+noise row but no row judges it.
+
+7.2 Model failures
+------------------
+
+Four faults were found while the model was brought to the transistors
+at tt. Each is recorded with its cause and fix.
+
+* X held by a voltage source made the OTA rail its output, and every DC
+  point of the sweep fell back to a transient operating point (595
+  fallbacks in one run, over ten minutes). A transconductance from VG
+  to X now closes the loop in the deck, and its offset is swept, so VG
+  walks across its range while the OTA holds X. Each DC point still
+  starts with gmin stepping, so the sweep has five points a code,
+  0.2 V apart in offset, which X and the leg follow in straight lines.
+* The first LNA unit curve carried its whole coil drop and the model
+  took the N units' drop on top of it. The model then sat 0.66% low at
+  WIDTH 0 and CUR 7. The unit's own drop is now left in its sweep and
+  only the other units' share is added.
+* A second LNA sweep with VLNA 50 mV lower was meant to give the drain
+  sensitivity, but VLNA is also the fixed unit's cascode gate, so it
+  read 3.4% for 50 mV where the drain alone moves the current by under
+  0.1%. The LNA unit now takes the drain sensitivity of the replica
+  finger, which is the same device pair, from the two X sweeps.
+* With one finger and one unit swept at a source near 0 V, the model
+  missed the body effect of the 2.6 mV that R_REP and R_LS lift the
+  sources by at WIDTH 15 and CUR 7. Sixteen fingers then carried 1%
+  less than sixteen times one finger at the same VGS, and the model
+  read 0.93% against the transistors. A bare finger swept with its
+  source at 0 and at 10 mV now gives the body coefficient (about 0.2),
+  and both the replica and the LNA carry it. The worst point fell to
+  0.045% at tt.
+
+7.3 Production trim and its yield
+---------------------------------
+
+The trim bench reads the pad as a tester would, through espyn/trim.py
+(section 2.1), and the yield bench (benches/yield.py) runs the same
+procedure on 2000 model dies a corner (numpy generator seed 8). Each
+die draws the core current, the fixed group and each trim bit of the
+trim mirror, and the pad copy from sigmas that espyn/sigmas.py measures
+at the start of the run. That function runs 20 copies of each block
+with mismatch on (seed 11, one more for each reference copy), so the
+spread always comes from the netlists of the run. A die counts as good
+when its trimmed reference is within 2% of 10 uA at 1.62 and 1.98 V,
+27 C. The LNA figure beside it draws 16 finger and 16 unit thresholds
+and a leg error for each current code, and asks for 3% at every width
+and current code.
+
+The table below gives the trim yield at each corner with one term of
+mismatch left out at a time, from the yield arithmetic on the laws and
+sigmas of ``signoff sim signoff/espyn.toml yield`` at the five corners
+(1000 dies, seed 8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - All terms (%)
+     - Without core (%)
+     - Without trim units (%)
+     - Without copy (%)
+   * - tt
+     - 99.8
+     - 100.0
+     - 99.9
+     - 100.0
+   * - slow
+     - 95.2
+     - 99.9
+     - 95.4
+     - 95.3
+   * - fast
+     - 97.6
+     - 99.8
+     - 98.1
+     - 97.9
+   * - slow_hot
+     - 94.3
+     - 100.0
+     - 94.0
+     - 94.1
+   * - fast_cold
+     - 89.2
+     - 100.0
+     - 89.3
+     - 89.4
+
+The core current's mismatch (sigma 4.6 to 4.9% over the corners) limits
+the trim yield. At the corners where the resistor is far from typical
+the nominal code already sits near an end of the range (24 to 26 at slow
+and fast_cold, 3 to 4 at fast and slow_hot), so a die one or two sigma
+further out needs a code beyond 0 or 31 and is refused by the procedure
+as out of range. The pad copy (sigma 0.42%) and the trim units
+(sigma 2.2% a unit) cost under half a percent of yield. Raising the
+yield needs either a wider range, which a sixth trim bit gives at the
+same 2% step, or a smaller core spread, which needs about four times the
+area of the core pair and its PMOS mirror to halve.
+
+The LNA figure is 0% at every corner. One replica finger has a threshold
+sigma of 16.7 to 16.9 mV, and at WIDTH 0 and CUR 1 (gm/ID near 14) that
+alone spreads the LNA current by about 24%, so nearly every die misses
+3% at some code. Section 6.3 gives the levers, none of which fits the
+supply limit.
+
+7.4 Second circuit fault
+------------------------
+
+tests/faults/replica_finger_wrong_line.patch hangs the cascode of the
+last finger of width bit 3 on the bit 2 line, a one-character slip when
+the group is copied. The replica then holds one finger too many at
+WIDTH 4 to 7 and one too few at WIDTH 8 to 11. The model takes one finger
+for each LNA unit, so the model row catches it: 19.8% at tt in a run of
+``signoff sim`` on a patched copy, against its limit of 1%.

@@ -206,3 +206,65 @@ passives and temperature.
      - lna bench run outside CI at fs, 1.62 V, 85 C and ff, 1.62 V,
        85 C with X printed (1.67% and 2.33% against 3%), and the lna
        row at every corner
+
+4 Review of the model, trim and yield
+=====================================
+
+The model, the production trim and the yield bench were read against
+the specification and the circuit once the model row held at tt. The
+cases below were each shown by a run, and the table gives the fix or
+the reason for none, and the run that covers each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - A model built from one replica finger and one LNA unit misses the
+       body effect of the 2.6 mV that R_REP and R_LS lift the sources by
+       at WIDTH 15 and CUR 7. It read 0.93% against the transistors at
+       tt, inside the 1% of its row only by chance of the corner.
+     - serious
+     - A bare finger swept at two source voltages gives the body
+       coefficient, and the model carries it on both sides.
+     - model bench at every corner (row model), 0.045% at tt after the
+       fix
+   * - Y2
+     - The mismatch sigmas of the yield were first taken from a netlist
+       saved before the distribution units grew to W = 64, L = 4, and
+       gave a copy sigma of 0.84% against 0.42% on the current one.
+     - serious
+     - espyn/sigmas.py runs inside the yield bench on the netlist that
+       signoff gives the run, and the bench prints the sigmas it used.
+     - yield bench (sigma_copy_pct and the other sigma figures) at every
+       corner
+   * - Y3
+     - A die whose core current is one or two sigma off at slow or
+       fast_cold needs a code beyond 31, so the production trim refuses
+       it. The trim yield is 89 to 95% at those corners.
+     - no limit of the specification
+     - None. The design notes (section 7.3) give the cause and what a
+       sixth trim bit or a larger core would give.
+     - yield bench, stretch row trim_yield
+   * - Y4
+     - During the 1 ms supply ramp at tt the LNA draws a pulse of
+       9.35 mA (4.3 times its programmed 2.16 mA) for about 30 us, near
+       VDD = 0.93 V. The start-up rows judge the current only from the
+       end of the ramp, so nothing holds it.
+     - serious, no limit of the specification
+     - Not fixed. It is seen in the start-up plot of the datasheet and
+       listed there as not verified against any limit.
+     - startup bench curve (make plots), not gated
+   * - Y5
+     - The noise bench swept 1 to 5 MHz in steps of a tenth of a decade,
+       which ends at 3.98 MHz, so 5 MHz was never judged.
+     - minor
+     - The sweep is linear, five points from 1 to 5 MHz. The noise
+       falls with frequency over the band, so the worst point stays at
+       1 MHz.
+     - noise bench, stretch row noise
