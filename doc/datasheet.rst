@@ -1,0 +1,540 @@
+==================================
+Espyn datasheet
+==================================
+
+1 Description
+=============
+
+Espyn is a trimmed bias generator for the inductively degenerated
+cascode LNA of a 2.4 GHz low-IF receiver, on SKY130 1.8 V devices. A
+constant-gm beta multiplier makes a 10 uA reference, which is trimmed
+once at 27 C by a 5-bit mirror. A 3-bit PMOS distribution mirror scales
+the reference by the current code and feeds a 1:50 replica of the LNA,
+whose input bank switches with the LNA's own width code. An OTA loop
+moves the replica gate until the replica sinks the programmed current,
+and that gate voltage reaches the LNA as RF_BIAS through R_ISO. The LNA
+current therefore holds its programmed value
+
+.. math::
+
+   I_{LNA} = 50 \cdot 0.6 \cdot CUR \cdot I_{REF}
+
+(0.3 mA per current code at 10 uA) while the width changes over 16
+codes, so the receiver can trade noise against linearity for power.
+Because the reference is constant-gm, I_REF and the LNA current rise
+with temperature and the gm of an LNA unit stays nearly constant. A test
+mux routes a copy of the reference, or RF_BIAS, to a tester pad, where
+the production trim reads it.
+
+2 Block diagram
+===============
+
+The figure below shows the five leaf cells and their main signals.
+
+::
+
+    TRIM[4:0]          CUR[2:0]                 WIDTH[3:0]
+        |                  |                         |
+    +---v-----------+ IREF +v---------------+ IREP  +v-------------------+      +------------+
+    | espyn_ref     |----->| espyn_dist     |------>| espyn_replica      |  VG  | espyn_ota  |
+    | beta mult.    |10 uA | PMOS legs      |  (X)  | 16-unit 1:50 bank  |<-----| SF shift,  |--R_ISO--> RF_BIAS
+    | start-up      |      | 3-bit + copy   |       | CAS drivers        |--X-->| 5T OTA, Cc |
+    | 5-bit trim    |      | + bias legs    |       +--------+-----------+      +-----+------+
+    +---------------+      +------+---------+                |CAS[3:0] to LNA        |VG
+                                  | ICOPY 10 uA                                     |
+                           +------v-------------------------------------------------v--+
+                 TEST[1:0]>| espyn_mux: transmission gates and decode                    |---> PAD
+                           +------------------------------------------------------------+
+
+3 Pins
+======
+
+The top cell espyn_top has the pins below. Codes are static CMOS levels
+on the IP's own supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V, shared with the LNA
+   * - TRIM4..TRIM0
+     - in
+     - reference trim code, 0 to 31, reset code 16
+   * - WIDTH3..WIDTH0
+     - in
+     - LNA width, 1 + WIDTH units (1 to 16)
+   * - CUR2..CUR0
+     - in
+     - LNA current, CUR x 0.3 mA, 0 turns the LNA off
+   * - TEST1..TEST0
+     - in
+     - 00 and 11 pad isolated, 01 reference copy, 10 RF_BIAS
+   * - RF_BIAS
+     - out
+     - LNA gate bias, through the LNA's own bias resistor
+   * - CAS3..CAS0
+     - out
+     - cascode gates of the LNA's switched units, VDD on and VSS off
+   * - PAD
+     - inout
+     - tester pad
+
+4 Operating conditions
+======================
+
+Every figure of section 5 holds over the conditions below. The corners
+are the five of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Corners
+     - tt (1.80 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high),
+       fast (ff, 1.98 V, 85 C, res and cap low), slow_hot (ss, 1.62 V,
+       85 C, res and cap low), fast_cold (ff, 1.98 V, -40 C, res and cap
+       high)
+   * - LNA load
+     - 16-unit cascode LNA (lna_core), each unit 50 replica fingers,
+       coils with their metal resistance, bias resistor and 20 pF C_D
+   * - Pad in TEST = 01
+     - held at 0.9 V through 1 kohm and 100 pF
+   * - Production trim
+     - 27 C +-2 C and 1.80 V +-10 mV
+
+5 Electrical characteristics
+============================
+
+The table below gives every row of the specification with its limit and
+the worst, typical (tt) and best figure over the five corners. The
+figures come from ``signoff run --release`` on both configurations, run
+on a clean clone of commit 86bb186 (23 December 2026), which gave
+SIGNOFF PASS on both. The reference espyn_ref is drawn and every
+bench simulates its extraction (capacitance only). The other four cells
+are schematic with junction areas and estimated wire loads. The source
+column says "extracted" for the drawn reference alone
+(signoff/espyn_ref.toml), "schematic" for the whole circuit with the
+extracted reference, and "model" for the Python model. Where a bench
+runs several cases at a corner (supply ends, ramps, codes), the worst
+case of the corner is taken, and the worst column names its corner.
+Project rows are marked with a P, and stretch rows, which gate nothing,
+with an S. The untrimmed reference (code 16, 27 C) and the trim yield
+stand beside the trimmed rows, and the mismatch rows beside the rows
+that they bear on. The mismatch rows draw 20 fixed-seed samples at tt,
+and the four LNA sigmas below lna_bias are those of the signed LNA
+current error. Each description ends with its row's name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 16 12 10 8 10
+
+   * - Row
+     - Limit
+     - Worst
+     - Typical (tt)
+     - Best
+     - Unit
+     - Source
+   * - Reference after trim, 27 C, 1.62 and 1.98 V [ref_trimmed]
+     - 9.8 to 10.2
+     - 9.906 (fast)
+     - 10.02 to 10.04
+     - 9.985
+     - uA
+     - extracted
+   * - Reference after trim, whole circuit [ref_trimmed]
+     - 9.8 to 10.2
+     - 9.906 (fast)
+     - 10.02 to 10.04
+     - 9.985
+     - uA
+     - schematic
+   * - Reference before trim, code 16, 27 C [ref_untrimmed] (S)
+     - printed
+     - 8.749 to 12.21
+     - 10.17
+     - -
+     - uA
+     - schematic
+   * - Reference after trim, 20 mismatch samples [ref_trimmed_mismatch] (P)
+     - 9.8 to 10.2
+     - 9.873 (tt)
+     - 9.873 to 10.10
+     - 9.998
+     - uA
+     - schematic
+   * - Trim yield, 2000 model dies [trim_yield] (S)
+     - printed
+     - 90.05 (fast_cold)
+     - 99.95
+     - 99.95
+     - %
+     - model
+   * - Largest trim step, 27 C [trim_step]
+     - at most 2
+     - 1.845 (slow_hot)
+     - 1.842
+     - 1.838
+     - %
+     - schematic
+   * - LNA current against programmed, all codes [lna_bias]
+     - at most 3
+     - 1.999 (fast)
+     - 1.303
+     - 1.053
+     - %
+     - schematic
+   * - LNA current sigma at WIDTH 0, CUR 1, 20 samples [mismatch_w0_c1] (S)
+     - printed
+     - 26.75
+     - 26.75
+     - -
+     - %
+     - schematic
+   * - LNA current sigma at WIDTH 0, CUR 7, 20 samples [mismatch_w0_c7] (S)
+     - printed
+     - 12.81
+     - 12.81
+     - -
+     - %
+     - schematic
+   * - LNA current sigma at WIDTH 15, CUR 1, 20 samples [mismatch_w15_c1] (S)
+     - printed
+     - 6.688
+     - 6.688
+     - -
+     - %
+     - schematic
+   * - LNA current sigma at WIDTH 15, CUR 7, 20 samples [mismatch_w15_c7] (S)
+     - printed
+     - 5.288
+     - 5.288
+     - -
+     - %
+     - schematic
+   * - Replica finger against LNA unit over 50 [finger_error] (P)
+     - at most 0.5
+     - 0.139 (fast)
+     - 0.0175
+     - 0.0095
+     - %
+     - schematic
+   * - LNA current at CUR 0 [lna_off]
+     - at most 3
+     - 0.033 (fast)
+     - 0.0039
+     - 0.0031
+     - uA
+     - schematic
+   * - LNA current after trim against 0.3 mA per code [lna_range]
+     - at most 5
+     - 1.557
+     - 1.557
+     - -
+     - %
+     - schematic
+   * - Distribution DNL, 20 mismatch samples [dnl]
+     - at most 0.25
+     - 0.0249 (slow)
+     - 0.0193
+     - 0.0163
+     - LSB
+     - schematic
+   * - Loop phase margin, all codes and TEST modes [loop_pm]
+     - at least 55
+     - 75.54 (slow_hot)
+     - 79.07
+     - 82.29
+     - deg
+     - schematic
+   * - LNA current 50 us after the ramp, 1 us and 1 ms [startup]
+     - at most 1
+     - 0.0019 (fast_cold)
+     - 0
+     - 0
+     - %
+     - schematic
+   * - LNA current at the end of start-up [startup_final] (P)
+     - at most 3
+     - 1.609 (fast)
+     - 1.128
+     - 1.043
+     - %
+     - schematic
+   * - Pad current against the reference [pad]
+     - at most 1.5
+     - 0.14 (slow)
+     - 0.017
+     - 0.0064
+     - %
+     - schematic
+   * - Pad current, 20 mismatch samples [pad_mismatch] (P)
+     - at most 1.5
+     - 0.855
+     - 0.855
+     - -
+     - %
+     - schematic
+   * - Supply current without the LNA, maximum codes [supply]
+     - at most 220
+     - 112.2
+     - 112.2
+     - -
+     - uA
+     - schematic
+   * - Whole circuit in a transient, tt [function_tt]
+     - at most 3
+     - 1.498
+     - 1.498
+     - -
+     - %
+     - schematic
+   * - Whole circuit in a transient [function]
+     - at most 3
+     - 2.114 (fast)
+     - 1.498
+     - 1.083
+     - %
+     - schematic
+   * - Peak LNA current after a code step, ratio [step_peak] (P)
+     - at most 1.25
+     - 1.078 (fast_cold)
+     - 1.053
+     - 1.039
+     - -
+     - schematic
+   * - Model against transistors, LNA current [model]
+     - at most 1
+     - 0.0656 (fast_cold)
+     - 0.0452
+     - 0.0419
+     - %
+     - model
+   * - LNA unit gm, -40 to 85 C against 27 C [gm_temp] (S)
+     - at most 10
+     - 5.062 (slow)
+     - 4.112
+     - 1.957
+     - %
+     - schematic
+   * - RF_BIAS noise at the LNA gate, 1 to 5 MHz [noise] (S)
+     - at most 5
+     - 10.94 (slow_hot)
+     - 7.492
+     - 5.955
+     - nV/rtHz
+     - schematic
+
+6 Typical characteristics
+=========================
+
+The plots below were made by ``make plots`` (tools/plots.py), which
+runs the benches through ``signoff sim`` and draws each plot from the
+bench's own data. Each plot names its run and commit in its caption.
+All of them are schematic with the extracted reference.
+
+.. figure:: espyn_lna_current.png
+
+   LNA current against width code for current codes 1 to 7 at tt, with
+   the programmed value and the error against it (lna bench).
+
+.. figure:: espyn_trim.png
+
+   Reference against trim code at 27 C and 1.80 V at the five corners,
+   with the 9.8 and 10.2 uA limits of the trimmed reference (trim bench).
+
+.. figure:: espyn_loop.png
+
+   Replica loop gain and phase at the code with the lowest margin
+   (slow_hot, TEST = 00, WIDTH 0, CUR 1, 75.5 degrees, loop bench).
+
+.. figure:: espyn_startup.png
+
+   LNA current and supply after ramps of 1 us and 1 ms at tt (startup
+   bench).
+
+.. figure:: espyn_code_steps.png
+
+   LNA current through the width and current code steps at tt, with the
+   codes below (function bench).
+
+.. figure:: espyn_noise.png
+
+   RF_BIAS noise at the LNA gate at its worst code (WIDTH 0, CUR 1) at
+   tt, with the 5 nV/rtHz stretch limit (noise bench, swept before its
+   band was made linear to 5 MHz).
+
+7 Production trim
+=================
+
+The trim is made once, at 27 C and 1.80 V, from the pad copy of the
+reference (TEST = 01, pad held at 0.9 V). The tester reads the pad at
+the reset code (16), which gives the core current through the trim law
+I_REF = I_C (54 + TRIM) / 28, and the law gives the code nearest 10 uA.
+The pad is read again at that code. A reading within half a step
+(I_C / 28) of 10 uA confirms it. Otherwise the neighbour toward 10 uA
+is read and the nearer reading wins. A die takes two or three readings.
+
+``python3 -m espyn.trim LOG`` prints the code from a tester log, a CSV
+file with the columns code, pad_ua, temp_c and vdd_v. A log taken away
+from 27 C or 1.80 V, a garbled log, or a die whose code would fall
+outside 0 to 31 is refused with its fault named. The trim bench runs
+this procedure on the simulated pad at every corner, and the ref_trimmed
+rows judge the result at 1.62 and 1.98 V.
+
+The yield bench runs the same procedure on 2000 model dies a corner
+(seed 8), with the mismatch sigmas of the core, the trim units and the
+pad copy measured in the same run (20 copies a block, seed 11). The
+trim yield, the share of dies within 2% of 10 uA at both supply ends, is
+given below with the share of dies whose LNA current holds 3% at every
+width and current code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim yield (%)
+     - LNA within 3% (%)
+     - Core sigma (%)
+     - Trim unit sigma (%)
+     - Copy sigma (%)
+     - Finger VT sigma (mV)
+   * - tt
+     - 99.95
+     - 0
+     - 4.76
+     - 2.24
+     - 0.424
+     - 16.80
+   * - slow
+     - 95.35
+     - 0
+     - 4.82
+     - 2.28
+     - 0.424
+     - 16.84
+   * - fast
+     - 97.25
+     - 0
+     - 4.66
+     - 2.17
+     - 0.425
+     - 16.78
+   * - slow_hot
+     - 92.95
+     - 0
+     - 4.58
+     - 2.08
+     - 0.424
+     - 16.90
+   * - fast_cold
+     - 90.05
+     - 0
+     - 4.92
+     - 2.37
+     - 0.425
+     - 16.66
+
+The trim yield is limited by the core current's mismatch at the corners
+where the resistor is far from typical, where a die one or two sigma off
+needs a code beyond the range. The LNA share is limited by one replica
+finger's threshold mismatch, which the LNA unit averages over 50
+fingers and the replica does not. The design notes (sections 6.3 and
+7.3) give the levers.
+
+8 Model
+=======
+
+espyn/model.py gives the LNA current as the programmed value times a
+leg term (distribution ratio against 0.6 CUR), a drain term (one LNA
+unit against 50 replica fingers at the same VGS and their own drain
+voltages) and a degeneration term (the source drops across R_REP and
+R_LS, with the body effect). The trim law carries a relative error for
+each group of trim units. The RF_BIAS noise at the LNA gate is the
+replica's input noise plus the leg noise over the replica's gm, passed
+by R_ISO and C_D, plus R_ISO's own filtered noise.
+
+The model bench takes every parameter from block runs at the corner of
+its own run and compares the model with the whole circuit at the 16
+width codes for current codes 1 and 7. The model row is in section 5.
+The model's RF_BIAS noise at WIDTH 0 and CUR 1, 1 MHz, is compared with
+the noise bench on the whole circuit (its worst code and frequency,
+which is the same point) in the table below, from the run of section 5. The model takes the loop gain as large at 1 MHz and leaves
+out the OTA's own noise, and no row holds its figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model (nV/rtHz)
+     - Replica, reference, R_ISO (nV/rtHz)
+     - Noise bench (nV/rtHz)
+   * - tt
+     - 8.13
+     - 6.94, 1.84, 3.81
+     - 7.49
+   * - slow
+     - 6.89
+     - 5.94, 1.37, 3.22
+     - 6.30
+   * - fast
+     - 9.95
+     - 8.54, 2.57, 4.41
+     - 9.58
+   * - slow_hot
+     - 10.34
+     - 8.85, 2.93, 4.47
+     - 10.94
+   * - fast_cold
+     - 6.32
+     - 5.34, 1.14, 3.19
+     - 5.95
+
+9 Layout
+========
+
+espyn_ref, the reference with its trim mirror, is drawn by
+layout/espyn_ref.py with klayout.db and measures 57.5 um x 152.6 um. The
+NMOS pair, the trim units and the core diode share one common-centroid
+array with dummies at its ends, the PMOS mirror is interdigitated, and
+the resistor segments are interleaved between dummies. DRC is clean in
+the KLayout deck and in Magic's rules, LVS matches, and every bench
+simulates its capacitance extraction. The other four cells are not
+drawn.
+
+.. figure:: espyn_ref_layout.png
+
+   espyn_ref as drawn (``make layout``, generated by layout/espyn_ref.py).
+
+10 Not met or not verified
+==========================
+
+The items below are written down plainly. None of them is a binding row
+of the specification.
+
+* The noise stretch row misses at every corner, from 5.95 nV/rtHz at
+  fast_cold to 10.94 nV/rtHz at slow_hot against 5. The single replica
+  finger's flicker noise reaches VG at WIDTH 0.
+* The replica's mismatch spreads the LNA current by 5 to 27% (sigma at
+  tt), so almost no die holds 3% at every code on silicon. The
+  specification judges the LNA current at the corners without mismatch.
+* The trim yield is 90.05 to 99.95% over the corners, not 100%.
+* During a 1 ms supply ramp the LNA draws a pulse of about 9.4 mA for
+  about 30 us near VDD = 0.93 V (tt). No row of the specification covers
+  the current during the ramp, and the pulse was not reduced.
+* Only espyn_ref is drawn. The distribution, replica, OTA and mux are
+  judged as schematic with estimated wire loads.
+* No row holds the model's noise figure, which lies within 10% of the
+  noise bench at every corner.
+* The mismatch rows and the yield's block sigmas are drawn at tt, or
+  at each corner's own process for the yield, with 20 samples or copies
+  each, so their sigmas carry about 16% of sampling spread.

@@ -36,33 +36,39 @@ The top cell espyn_top (ip/espyn_top.spice) has the ports below. Codes are stati
 
 ## 3 Results
 
-The table below is taken from `signoff run` as run by .ci/run on a clean clone of commit 5e5870d (22 December 2026), which passed in 24 min 8 s on 8 cores. On signoff/espyn.toml the verdict was SIGNOFF OPEN: every row passed at every corner except the model row, which stands on the pending list because the model is not built yet. On signoff/espyn_ref.toml the verdict was SIGNOFF PASS, with DRC clean in the KLayout deck and in Magic's rules, LVS matched and the layout fault caught. The reference espyn_ref is drawn, and every bench simulates its extraction (capacitance only). The other four cells are schematic, with junction areas and estimated wire loads. In the source column, "extracted" means the drawn reference alone in signoff/espyn_ref.toml, and "schematic" means the whole circuit with the extracted reference and the other cells as schematic. Where a bench runs several cases at a corner (supply ends, ramps, codes, mismatch samples), the worst or the range is given.
+The table below follows section 5 (Electrical characteristics) of the Espyn datasheet, with the same figures. They come from `signoff run --release` on both configurations, run on a clean clone of commit 86bb186 (23 December 2026), which gave SIGNOFF PASS on both. The reference espyn_ref is drawn, and every bench simulates its extraction (capacitance only). The other four cells are schematic, with junction areas and estimated wire loads. In the source column, "extracted" means the drawn reference alone in signoff/espyn_ref.toml, "schematic" the whole circuit with the extracted reference, and "model" the Python model. The worst figure names its corner, and where a bench runs several cases at a corner (supply ends, ramps, codes) the worst case is taken. Project rows are marked (P) and stretch rows, which gate nothing, (S).
 
-| Row | tt | slow | fast | slow_hot | fast_cold | Limit | Source |
-|---|---|---|---|---|---|---|---|
-| ref_trimmed (uA, 1.62 and 1.98 V) | 10.02 to 10.04 | 9.940 to 9.964 | 9.906 to 9.927 | 9.950 to 9.971 | 9.957 to 9.985 | 9.8 to 10.2 | extracted |
-| ref_untrimmed (uA, code 16) | 10.17 | 8.928 | 11.97 | 12.21 | 8.749 | printed | schematic |
-| trim_step (%) | 1.842 | 1.842 | 1.842 | 1.845 | 1.838 | at most 2 | schematic |
-| lna_bias (%) | 1.303 | 1.053 | 1.999 | 1.345 | 1.353 | at most 3 | schematic |
-| lna_off (uA) | 0.0039 | 0.0031 | 0.033 | 0.0052 | 0.0041 | at most 3 | schematic |
-| lna_range (%) | 1.557 | | | | | at most 5 | schematic |
-| dnl (LSB, worst of 20 samples) | 0.019 | 0.025 | 0.016 | 0.016 | 0.025 | at most 0.25 | schematic |
-| loop_pm (deg) | 79.07 | 78.36 | 79.72 | 75.54 | 82.29 | at least 55 | schematic |
-| startup (%, 1 us and 1 ms ramps) | 0.00005 | 0.0011 | 0.0000 | 0.0000 | 0.0019 | at most 1 | schematic |
-| startup_final (%, project row) | 1.128 | 1.047 | 1.609 | 1.043 | 1.347 | at most 3 | schematic |
-| pad (%) | 0.017 | 0.140 | 0.0089 | 0.046 | 0.0064 | at most 1.5 | schematic |
-| supply (uA) | 112.2 | | | | | at most 220 | schematic |
-| function_tt and function (%) | 1.498 | 1.083 | 2.114 | 1.343 | 1.671 | at most 3 | schematic |
-| step_peak (project row, ratio) | 1.053 | 1.043 | 1.066 | 1.039 | 1.078 | at most 1.25 | schematic |
-| finger_error (%, project row) | 0.018 | 0.113 | 0.139 | 0.0095 | 0.128 | at most 0.5 | schematic |
-| ref_trimmed_mismatch (uA, project row, 20 samples) | 9.873 to 10.10 | | | | | 9.8 to 10.2 | schematic |
-| pad_mismatch (%, project row, 20 samples) | 0.856 | | | | | at most 1.5 | schematic |
-| gm_temp (%, stretch) | 4.112 | 5.062 | 1.967 | 3.298 | 1.957 | at most 10 | schematic |
-| noise (nV/rtHz, stretch) | 7.492 | 6.304 | 9.579 | 10.94 | 5.955 | at most 5, missed | schematic |
-| model (%) | | | | | | at most 1 | not built |
-| trim_yield (%, stretch) | | | | | | printed | not built |
+| Row | Limit | Worst | Typical (tt) | Best | Unit | Source |
+|---|---|---|---|---|---|---|
+| Reference after trim, 27 C, 1.62 and 1.98 V [ref_trimmed] | 9.8 to 10.2 | 9.906 (fast) | 10.02 to 10.04 | 9.985 | uA | extracted |
+| Reference after trim, whole circuit [ref_trimmed] | 9.8 to 10.2 | 9.906 (fast) | 10.02 to 10.04 | 9.985 | uA | schematic |
+| Reference before trim, code 16, 27 C [ref_untrimmed] (S) | printed | 8.749 to 12.21 | 10.17 | - | uA | schematic |
+| Reference after trim, 20 mismatch samples [ref_trimmed_mismatch] (P) | 9.8 to 10.2 | 9.873 (tt) | 9.873 to 10.10 | 9.998 | uA | schematic |
+| Trim yield, 2000 model dies [trim_yield] (S) | printed | 90.05 (fast_cold) | 99.95 | 99.95 | % | model |
+| Largest trim step, 27 C [trim_step] | at most 2 | 1.845 (slow_hot) | 1.842 | 1.838 | % | schematic |
+| LNA current against programmed, all codes [lna_bias] | at most 3 | 1.999 (fast) | 1.303 | 1.053 | % | schematic |
+| LNA current sigma at WIDTH 0, CUR 1, 20 samples [mismatch_w0_c1] (S) | printed | 26.75 | 26.75 | - | % | schematic |
+| LNA current sigma at WIDTH 0, CUR 7, 20 samples [mismatch_w0_c7] (S) | printed | 12.81 | 12.81 | - | % | schematic |
+| LNA current sigma at WIDTH 15, CUR 1, 20 samples [mismatch_w15_c1] (S) | printed | 6.688 | 6.688 | - | % | schematic |
+| LNA current sigma at WIDTH 15, CUR 7, 20 samples [mismatch_w15_c7] (S) | printed | 5.288 | 5.288 | - | % | schematic |
+| Replica finger against LNA unit over 50 [finger_error] (P) | at most 0.5 | 0.139 (fast) | 0.0175 | 0.0095 | % | schematic |
+| LNA current at CUR 0 [lna_off] | at most 3 | 0.033 (fast) | 0.0039 | 0.0031 | uA | schematic |
+| LNA current after trim against 0.3 mA per code [lna_range] | at most 5 | 1.557 | 1.557 | - | % | schematic |
+| Distribution DNL, 20 mismatch samples [dnl] | at most 0.25 | 0.0249 (slow) | 0.0193 | 0.0163 | LSB | schematic |
+| Loop phase margin, all codes and TEST modes [loop_pm] | at least 55 | 75.54 (slow_hot) | 79.07 | 82.29 | deg | schematic |
+| LNA current 50 us after the ramp, 1 us and 1 ms [startup] | at most 1 | 0.0019 (fast_cold) | 0 | 0 | % | schematic |
+| LNA current at the end of start-up [startup_final] (P) | at most 3 | 1.609 (fast) | 1.128 | 1.043 | % | schematic |
+| Pad current against the reference [pad] | at most 1.5 | 0.14 (slow) | 0.017 | 0.0064 | % | schematic |
+| Pad current, 20 mismatch samples [pad_mismatch] (P) | at most 1.5 | 0.855 | 0.855 | - | % | schematic |
+| Supply current without the LNA, maximum codes [supply] | at most 220 | 112.2 | 112.2 | - | uA | schematic |
+| Whole circuit in a transient, tt [function_tt] | at most 3 | 1.498 | 1.498 | - | % | schematic |
+| Whole circuit in a transient [function] | at most 3 | 2.114 (fast) | 1.498 | 1.083 | % | schematic |
+| Peak LNA current after a code step, ratio [step_peak] (P) | at most 1.25 | 1.078 (fast_cold) | 1.053 | 1.039 | - | schematic |
+| Model against transistors, LNA current [model] | at most 1 | 0.0656 (fast_cold) | 0.0452 | 0.0419 | % | model |
+| LNA unit gm, -40 to 85 C against 27 C [gm_temp] (S) | at most 10 | 5.062 (slow) | 4.112 | 1.957 | % | schematic |
+| RF_BIAS noise at the LNA gate, 1 to 5 MHz [noise] (S) | at most 5 | 10.94 (slow_hot) | 7.492 | 5.955 | nV/rtHz | schematic |
 
-The replica's mismatch is printed beside the LNA rows as the sigma of the signed LNA current error over 20 samples at tt (stretch rows, schematic): 26.8% at WIDTH 0 and CUR 1, 12.8% at WIDTH 0 and CUR 7, 6.69% at WIDTH 15 and CUR 1, and 5.29% at WIDTH 15 and CUR 7. One replica finger carries the mismatch that the LNA unit averages over 50, and doc/design_notes.rst (section 6.3) weighs the levers. The noise stretch row misses at every corner. The single replica finger's flicker noise reaches VG through the local loop of Cc and the replica at WIDTH = 0, and the design notes give the analysis.
+The replica's mismatch spreads the LNA current far more than the 3% that the specification holds at the corners without mismatch, because one replica finger carries the mismatch that the LNA unit averages over 50 (design notes, section 6.3). The noise stretch row misses at every corner, from the single replica finger's flicker noise at WIDTH 0. The trim yield is limited by the core current's mismatch at the corners where the resistor is far from typical (design notes, section 7.3).
 
 ## 4 Use
 
