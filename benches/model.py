@@ -82,6 +82,18 @@ def device_curves(workdir, header, netlist, supply):
     return finger, unit, grounded, lifted, replica_source, coil_source
 
 
+def corner_model(workdir, header, netlist, supply, codes=CURRENT_CODES):
+    """The model of the run's corner, and I_REF at the reset code as simulated."""
+    core, fixed, reset_reference, loops = bias_parameters(workdir, header, netlist, codes)
+    finger, unit, grounded, lifted, replica_source, coil_source = device_curves(
+        workdir, header, netlist, supply)
+    circuit = model.Circuit(
+        core=core, fixed=fixed, loop=loops, finger=finger, unit=unit,
+        grounded=grounded, lifted=lifted, lift=SOURCE_LIFT,
+        replica_source=replica_source, coil_source=coil_source, supply=supply)
+    return circuit, reset_reference
+
+
 def noise_densities(workdir, header, netlist, point):
     """Densities and |H| at a point, as arrays over one frequency grid."""
     run_deck(workdir, "model_noise", fill(
@@ -118,13 +130,7 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
     spiceinit(workdir)
 
-    core, fixed, reset_reference, loops = bias_parameters(workdir, header, netlist)
-    finger, unit, grounded, lifted, replica_source, coil_source = device_curves(
-        workdir, header, netlist, supply)
-    circuit = model.Circuit(
-        core=core, fixed=fixed, loop=loops, finger=finger, unit=unit,
-        grounded=grounded, lifted=lifted, lift=SOURCE_LIFT,
-        replica_source=replica_source, coil_source=coil_source, supply=supply)
+    circuit, reset_reference = corner_model(workdir, header, netlist, supply)
     simulated = circuit_points(workdir, header, netlist)
 
     # model against transistors, point by point
@@ -144,7 +150,7 @@ def main():
     point = circuit.predict(*NOISE_POINT)
     frequency, replica, leg, isolation, transfer = noise_densities(
         workdir, header, netlist, point)
-    transconductance = finger.near.gm_over_id(point.finger_current) * point.finger_current
+    transconductance = circuit.finger.near.gm_over_id(point.finger_current) * point.finger_current
     reference = model.reference_noise(leg, transconductance)
     total = model.rf_bias_noise(transfer, replica, reference, isolation)
     band = (frequency >= NOISE_BAND[0]) & (frequency <= NOISE_BAND[1] * (1 + 1e-9))
@@ -157,14 +163,14 @@ def main():
           f"{1e9 * transfer[worst] * reference[worst]:.3f}, R_ISO "
           f"{1e9 * isolation[worst]:.3f} nV/rtHz")
 
-    law_reference = model.reference_current(core, model.RESET_CODE, fixed)
+    law_reference = model.reference_current(circuit.core, model.RESET_CODE, circuit.fixed)
     figures = {
         "lna_error_pct": model.worst_error_pct(predicted, transistors),
-        "core_ua": 1e6 * core,
-        "fixed_units": fixed,
+        "core_ua": 1e6 * circuit.core,
+        "fixed_units": circuit.fixed,
         "law_error_pct": 100 * abs(law_reference / reset_reference - 1),
-        "replica_source_ohm": replica_source,
-        "coil_source_ohm": coil_source,
+        "replica_source_ohm": circuit.replica_source,
+        "coil_source_ohm": circuit.coil_source,
         "vn_nv": 1e9 * total[worst],
     }
     for name, value in figures.items():

@@ -3,7 +3,6 @@
 # trim.py  Production trim of the reference, and its figures
 # ----------------------------------------------------------------------
 import csv
-import re
 import sys
 from pathlib import Path
 
@@ -11,7 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from espyn.spice import (  # noqa: E402
-    SpiceError as BenchError, environment, fill, read_points, run_deck, to_number,
+    SpiceError as BenchError, defined_cells, environment, fill, read_points, retarget_header,
+    run_deck, to_number,
 )
 from espyn.trim import (  # noqa: E402
     CODES, RESET_CODE, TEST_TEMP_C, TEST_VDD_V, TrimError, pick_code, read_log, run_procedure,
@@ -63,21 +63,9 @@ def worst_error_pct(current_by_point, unit):
 # ----------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------
-def retarget_header(text, vdd, temp):
-    """Header text with its .temp and .param vdd lines replaced."""
-    temp_line = re.compile(r"^\.temp[ \t]+\S+[ \t]*$", re.MULTILINE | re.IGNORECASE)
-    vdd_line = re.compile(r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", re.MULTILINE | re.IGNORECASE)
-    for pattern, name in ((temp_line, ".temp"), (vdd_line, ".param vdd")):
-        if len(pattern.findall(text)) != 1:
-            raise BenchError(f"header must hold exactly one {name} line")
-    text = temp_line.sub(f".temp {temp:g}", text)
-    return vdd_line.sub(f".param vdd={vdd:g}", text)
-
-
 def cell_includes(netlist_text, ip=ROOT / "ip"):
     """.include lines for the cells that the netlist does not define."""
-    defined = {name.lower() for name in re.findall(
-        r"^[ \t]*\.subckt[ \t]+(\S+)", netlist_text, re.MULTILINE | re.IGNORECASE)}
+    defined = defined_cells(netlist_text)
     lines = []
     for cell in OTHER_CELLS:
         if cell not in defined:

@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import model as model_bench  # noqa: E402
 from espyn import model, sigmas, trim  # noqa: E402
 from espyn.spice import (  # noqa: E402
-    SpiceError, environment, fill, read_points, run_deck, spiceinit, to_number)
+    SpiceError, environment, fill, read_points, retarget_header, run_deck, spiceinit,
+    to_number)
 
 DIES = 2000
 DIE_SEED = 8
@@ -31,10 +32,8 @@ CURRENT_CODES = range(1, 8)
 # ----------------------------------------------------------------------
 def supply_laws(workdir, header, netlist):
     """{supply: (I_C, N0)} of the reference at 27 C, from codes 0 and 31."""
-    text = sigmas.replace_once(header.read_text(), r"^\.temp[ \t]+\S+[ \t]*$",
-                               f".temp {trim.TEST_TEMP_C:g}", ".temp")
     trim_header = workdir / "yield_header.spice"
-    trim_header.write_text(text)
+    trim_header.write_text(retarget_header(header.read_text(), temp=trim.TEST_TEMP_C))
     log = run_deck(workdir, "yield_ref", fill(
         "yield_ref.spice", HEADER=trim_header, NETLIST=netlist))
     supplies = SUPPLY_ENDS + (TESTER_SUPPLY,)
@@ -111,18 +110,12 @@ def main():
 
     # nominal model of this corner
     laws = supply_laws(workdir, header, netlist)
-    core, fixed, _, loops = model_bench.bias_parameters(workdir, header, netlist, CURRENT_CODES)
-    finger, unit, grounded, lifted, replica_source, coil_source = model_bench.device_curves(
-        workdir, header, netlist, supply)
-    circuit = model.Circuit(
-        core=core, fixed=fixed, loop=loops, finger=finger, unit=unit,
-        grounded=grounded, lifted=lifted, lift=model_bench.SOURCE_LIFT,
-        replica_source=replica_source, coil_source=coil_source, supply=supply)
+    circuit, _ = model_bench.corner_model(workdir, header, netlist, supply, CURRENT_CODES)
     nominal = {}
     for code in CURRENT_CODES:
         for width in model.WIDTH_CODES:
             point = circuit.predict(width, code)
-            slope = finger.near.gm_over_id(point.finger_current)
+            slope = circuit.finger.near.gm_over_id(point.finger_current)
             nominal[(width, code)] = (point.lna / point.programmed - 1, slope)
 
     # dies

@@ -1119,6 +1119,27 @@ at tt. Each is recorded with its cause and fix.
   and both the replica and the LNA carry it. The worst point fell to
   0.045% at tt.
 
+Three more faults came up in the benches around the model.
+
+* In the first model_bias deck the CUR0 source line lacked its ground
+  node, so CUR0 floated near 1.08 V and the leg carried almost no
+  current. The loop sweep then showed VG equal to the plant's offset at
+  every point. The line now names both nodes. The model bench prints the
+  leg term of every point, where a dead leg would read -100%.
+* The first block sigmas were taken from a netlist saved in an earlier
+  run, before the distribution units grew to W = 64, L = 4, and gave a
+  copy sigma of 0.84% against 0.42%. The sigmas are now measured inside
+  the yield bench on the netlist that signoff gives the run (design
+  review, item Y2).
+* With the model, the yield and the second fault added, the whole CI
+  run took about 36 minutes, over its 30-minute aim. The start-up
+  bench's largest time step now grows with the ramp (220 ns for 1 ms,
+  the 1 ms run fell from about 200 s to 21 s), the noise band has five
+  linear points, trim_measure starts with gmin stepping, and the model's
+  loop sweep has five points a code. The figures held at tt, except the
+  start-up settle error on the 1 us ramp (0.00005% to 0), and CI took
+  22 minutes afterwards.
+
 7.3 Production trim and its yield
 ---------------------------------
 

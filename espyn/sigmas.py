@@ -12,13 +12,13 @@ to the last digit. sigma_dist behaved the same (pad copies of 9.945 and
 9.969 uA against 9.998 uA for both without mismatch).
 """
 import math
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from espyn.spice import SpiceError, fill, read_points, read_table, run_deck, spiceinit
+from espyn.spice import (
+    SpiceError, defined_cells, fill, read_points, read_table, replace_once, retarget_header, run_deck, spiceinit)
 from espyn.trim import LAW_DIVISOR, LAW_OFFSET, TEST_TEMP_C, TEST_VDD_V
 
 SEED = 11
@@ -184,32 +184,22 @@ def sigma_vt(log_currents, gm_over_id, name):
 # ----------------------------------------------------------------------
 # Headers and decks
 # ----------------------------------------------------------------------
-def replace_once(text, pattern, line, name):
-    pattern = re.compile(pattern, re.MULTILINE | re.IGNORECASE)
-    if len(pattern.findall(text)) != 1:
-        raise SigmaError(f"header must hold exactly one {name} line")
-    return pattern.sub(line, text)
-
-
 def mismatch_header(text, seed, vdd=None, temp=None):
     """Header with mismatch on and a fixed seed, optionally moved in supply and temperature."""
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
         raise SigmaError(f"seed {seed!r} is not a positive integer")
-    text = replace_once(text, r"^\.param[ \t]+MC_MM_SWITCH[ \t]*=[ \t]*\S+[ \t]*$",
-                        ".param MC_MM_SWITCH=1", ".param MC_MM_SWITCH")
-    text = replace_once(text, r"^\.option[ \t]+seed[ \t]*=[ \t]*\S+[ \t]*$",
-                        f".option seed={seed}", ".option seed")
-    if temp is not None:
-        text = replace_once(text, r"^\.temp[ \t]+\S+[ \t]*$", f".temp {temp:g}", ".temp")
-    if vdd is not None:
-        text = replace_once(text, r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$",
-                            f".param vdd={vdd:g}", ".param vdd")
-    return text
+    try:
+        text = replace_once(text, r"^\.param[ \t]+MC_MM_SWITCH[ \t]*=[ \t]*\S+[ \t]*$",
+                            ".param MC_MM_SWITCH=1", ".param MC_MM_SWITCH")
+        text = replace_once(text, r"^\.option[ \t]+seed[ \t]*=[ \t]*\S+[ \t]*$",
+                            f".option seed={seed}", ".option seed")
+        return retarget_header(text, vdd, temp)
+    except SpiceError as error:
+        raise SigmaError(str(error)) from None
 
 
 def check_cells(netlist_text):
-    defined = {name.lower() for name in re.findall(
-        r"^[ \t]*\.subckt[ \t]+(\S+)", netlist_text, re.MULTILINE | re.IGNORECASE)}
+    defined = defined_cells(netlist_text)
     missing = [cell for cell in CELLS if cell not in defined]
     if missing:
         raise SigmaError(f"netlist lacks {', '.join(missing)}")

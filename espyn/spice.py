@@ -41,6 +41,30 @@ def spiceinit(workdir):
         f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
 
 
+def replace_once(text, pattern, line, name):
+    """Text with the one line matching pattern replaced by line."""
+    pattern = re.compile(pattern, re.MULTILINE | re.IGNORECASE)
+    if len(pattern.findall(text)) != 1:
+        raise SpiceError(f"header must hold exactly one {name} line")
+    return pattern.sub(line, text)
+
+
+def retarget_header(text, vdd=None, temp=None):
+    """Header text moved to another supply, temperature or both."""
+    if temp is not None:
+        text = replace_once(text, r"^\.temp[ \t]+\S+[ \t]*$", f".temp {temp:g}", ".temp")
+    if vdd is not None:
+        text = replace_once(text, r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$",
+                            f".param vdd={vdd:g}", ".param vdd")
+    return text
+
+
+def defined_cells(netlist_text):
+    """Lower-case names of the subcircuits a netlist defines."""
+    return {name.lower() for name in re.findall(
+        r"^[ \t]*\.subckt[ \t]+(\S+)", netlist_text, re.MULTILINE | re.IGNORECASE)}
+
+
 def fill(template, **values):
     text = (BENCHES / template).read_text()
     for name, value in values.items():
