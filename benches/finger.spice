@@ -17,8 +17,8 @@ RW3       WIDTH3  0       1k
 RW2       WIDTH2  0       1k
 RW1       WIDTH1  0       1k
 RW0       WIDTH0  0       1k
-XREP      VDD     0       VG      DREP    WIDTH3 WIDTH2 WIDTH1 WIDTH0
-+         CAS3    CAS2    CAS1    CAS0    espyn_replica
+XREP      VDD     0       VDD     VG      DREP    WIDTH3 WIDTH2 WIDTH1 WIDTH0
++         0       CAS3    CAS2    CAS1    CAS0    espyn_replica
 
 * ----------------------------------------------------------------------
 * One LNA unit, as in lna_core

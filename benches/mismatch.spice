@@ -52,7 +52,7 @@ RTEST0    TEST0S  TEST0   1k
 * ----------------------------------------------------------------------
 * Circuit, LNA and pad meter
 * ----------------------------------------------------------------------
-XBENCH    VDD 0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 WIDTH3 WIDTH2 WIDTH1 WIDTH0
+XBENCH    VDD 0 VLNA TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 WIDTH3 WIDTH2 WIDTH1 WIDTH0
 +         CUR2 CUR1 CUR0 TEST1 TEST0 RF_BIAS CAS3 CAS2 CAS1 CAS0 PAD X X espyn_bench
 XLNA      VLNA    0       RF_BIAS CAS3 CAS2 CAS1 CAS0 lna_core
 RPAD      PAD     0       10meg

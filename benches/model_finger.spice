@@ -22,8 +22,8 @@ RW3       WIDTH3  0       1k
 RW2       WIDTH2  0       1k
 RW1       WIDTH1  0       1k
 RW0       WIDTH0  0       1k
-XREP      VDD     0       VG      DREP    WIDTH3 WIDTH2 WIDTH1 WIDTH0
-+         CAS3    CAS2    CAS1    CAS0    espyn_replica
+XREP      VDD     0       VDD     VG      DREP    WIDTH3 WIDTH2 WIDTH1 WIDTH0
++         0       CAS3    CAS2    CAS1    CAS0    espyn_replica
 XLNA      VLNA    0       VG      LCAS3   LCAS2   LCAS1   LCAS0   lna_core
 VLCAS3    LCAS3   0       0
 VLCAS2    LCAS2   0       0

@@ -39,8 +39,8 @@ VCAS0     LCAS0   0       0
 * .noise needs a node for its output.
 VGATE     VG      0       @GATE@ ac 1
 VXREP     XREP    0       @DRAIN@
-XREP      VDD     0       VG      XREP    WIDTH3 WIDTH2 WIDTH1 WIDTH0
-+         CAS3    CAS2    CAS1    CAS0    espyn_replica
+XREP      VDD     0       VDD     VG      XREP    WIDTH3 WIDTH2 WIDTH1 WIDTH0
++         0       CAS3    CAS2    CAS1    CAS0    espyn_replica
 HREP      REPLICA 0       VXREP   1
 
 * ----------------------------------------------------------------------
@@ -60,7 +60,7 @@ VPAD      ICOPY   0       0.9
 * R_ISO into the LNA decoupling, VG held by a source
 * ----------------------------------------------------------------------
 VISO      VGI     0       @GATE@ ac 1
-XOTA      VDD 0 XLEG XLEG VGI RF_BIAS VBP IREF CUR2 CUR1 CUR0 espyn_ota
+XOTA      VDD 0 XLEG XLEG VGI RF_BIAS VBP IREF CUR2 CUR1 CUR0 0 espyn_ota
 XLNA      VLNA    0       RF_BIAS LCAS3   LCAS2   LCAS1   LCAS0   lna_core
 
 .control

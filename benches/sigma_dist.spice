@@ -8,13 +8,13 @@
 * ----------------------------------------------------------------------
 * One copy
 * ----------------------------------------------------------------------
-* The reference is replaced by a 10 uA sink, and the OTA's VG by a
-* source, because only the mirror ratios are read here.
+* The reference is replaced by a 10 uA sink, and RF_BIAS by a source,
+* because only the mirror ratios are read here.
 .subckt sigma_dist_copy VDD VSS CUR2 CUR1 CUR0 TEST1 TEST0 X PAD
 XDIST     VDD     VSS     IREF    CUR2    CUR1    CUR0    X       ICOPY   VBP espyn_dist
-XMUX      VDD     VSS     ICOPY   VG      PAD     TEST1   TEST0   espyn_mux
+XMUX      VDD     VSS     ICOPY   RF_BIAS PAD     TEST1   TEST0   VBP IREF espyn_mux
 IIN       IREF    VSS     10u
-VVG       VG      VSS     0.6
+VRF       RF_BIAS VSS     0.6
 .ends sigma_dist_copy
 
 * ----------------------------------------------------------------------

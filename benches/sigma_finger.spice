@@ -15,8 +15,8 @@ RW3       WIDTH3  VSS     1k
 RW2       WIDTH2  VSS     1k
 RW1       WIDTH1  VSS     1k
 RW0       WIDTH0  VSS     1k
-XREP      VDD     VSS     VG      X       WIDTH3  WIDTH2  WIDTH1  WIDTH0
-+         CAS3    CAS2    CAS1    CAS0    espyn_replica
+XREP      VDD     VSS     VDD     VG      X       WIDTH3  WIDTH2  WIDTH1  WIDTH0
++         VSS     CAS3    CAS2    CAS1    CAS0    espyn_replica
 XLIN      LMID    VG      LS      VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=50 mult=50 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLCAS     DLNA    VDD     LMID    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=50 mult=50 ad=0.29 as=0.29 pd=2.58 ps=2.58
 LLS       LS      LSR     0.8n

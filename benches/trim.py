@@ -24,7 +24,7 @@ TESTER_LOG = "tester_log.csv"
 # The reference always comes from the netlist under test, which may be
 # extracted. The other cells come from ip/ when the configuration lists
 # espyn_ref alone.
-OTHER_CELLS = ("espyn_dist", "espyn_replica", "espyn_ota", "espyn_mux")
+OTHER_CELLS = ("espyn_dist", "espyn_replica", "espyn_ota", "espyn_settle", "espyn_hold", "espyn_mux")
 
 LNA_UNIT_A = 0.3e-3
 CURRENT_CODES = range(1, 8)

@@ -2,7 +2,7 @@
 * espyn_mux.spice  Test mux to the tester pad
 * ----------------------------------------------------------------------
 
-.subckt espyn_mux VDD VSS ICOPY VG PAD TEST1 TEST0
+.subckt espyn_mux VDD VSS ICOPY RF_BIAS PAD TEST1 TEST0 VBP VBPC
 
 * ----------------------------------------------------------------------
 * TEST decode
@@ -47,7 +47,7 @@ XTCP      ICOPY    SELCB    PAD      VDD  sky130_fd_pr__pfet_01v8 w=16   l=0.3  
 * ----------------------------------------------------------------------
 * The series resistor keeps a pad and its cable off the compensation
 * node, and limits the current when the pad is still driven.
-XRSER     VG       VGS      VSS      sky130_fd_pr__res_high_po w=0.35 l=100
+XRSER     RF_BIAS  VGS      VSS      sky130_fd_pr__res_high_po w=0.35 l=100
 * carries only the meter current
 XTBN      VGS      SELB     PAD      VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.3  ad=0.58   as=0.58   pd=4.58  ps=4.58
 XTBP      VGS      SELBB    PAD      VDD  sky130_fd_pr__pfet_01v8 w=4    l=0.3  ad=1.16   as=1.16   pd=8.58  ps=8.58

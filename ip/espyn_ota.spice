@@ -2,22 +2,28 @@
 * espyn_ota.spice  Replica loop amplifier
 * ----------------------------------------------------------------------
 
-.subckt espyn_ota VDD VSS SENSE X VG RF_BIAS VBP VBPC CUR2 CUR1 CUR0
+.subckt espyn_ota VDD VSS SENSE X VG RF_BIAS VBP VBPC CUR2 CUR1 CUR0 HOLD
 
 * ----------------------------------------------------------------------
 * Power-down detect
 * ----------------------------------------------------------------------
-* NOR3, PD high at CUR code 0
+* NOR3, IDLE high at CUR code 0
 XDP2      DN1     CUR2    VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XDP1      DN2     CUR1    DN1     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XDP0      PD      CUR0    DN2     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XDN2      PD      CUR2    VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XDN1      PD      CUR1    VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XDN0      PD      CUR0    VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XDP0      IDLE    CUR0    DN2     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XDN2      IDLE    CUR2    VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XDN1      IDLE    CUR1    VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XDN0      IDLE    CUR0    VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
 
-* enable
-XEP       EN      PD      VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XEN       EN      PD      VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+* enable, NOR(IDLE, HOLD)
+XEPA      EM      HOLD    VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XEPB      EN      IDLE    EM      VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XENA      EN      IDLE    VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XENB      EN      HOLD    VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+
+* power-down, high at code 0 or during the power-up hold
+XPDP      PD      EN      VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XPDN      PD      EN      VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
 
 * ----------------------------------------------------------------------
 * Cascode gate switch
@@ -100,7 +106,7 @@ XLO       VG      NDIODE  VSS     VSS  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=
 * Cc 1.15 pF puts the crossing near 5 MHz. Rz, about 10 kohm, sits
 * near 1/gm of one replica finger at code 1, so the zero stays in the
 * left half plane at every code.
-XCC       CZ      X       sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XCC       X       CZ      sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 XRZ       VG      CZ      VSS     sky130_fd_pr__res_high_po w=0.35 l=10
 
 * ----------------------------------------------------------------------

@@ -2,7 +2,7 @@
 * espyn_replica.spice  LNA replica bank, 1:50
 * ----------------------------------------------------------------------
 
-.subckt espyn_replica VDD VSS VG X WIDTH3 WIDTH2 WIDTH1 WIDTH0 CAS3 CAS2 CAS1 CAS0
+.subckt espyn_replica VDD VSS VLNA VG X WIDTH3 WIDTH2 WIDTH1 WIDTH0 WIN CAS3 CAS2 CAS1 CAS0
 .param ldelay = 2000  wdelay = 50
 
 * ----------------------------------------------------------------------
@@ -15,7 +15,7 @@
 
 * fixed unit
 XIN0      MID0    VG      S       VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XCAS0     X       VDD     MID0    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XCAS0     X       VLNA    MID0    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * group 0
 XIN1      MID1    VG      S       VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
@@ -80,7 +80,7 @@ RREP      S       VSS     sky130_fd_pr__res_generic_m1 w=0.5 l=223
 * width bit 0
 XBP0A     WB0     WIDTH0  VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XBN0A     WB0     WIDTH0  VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XBP0B     CR0     WB0     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XBP0B     CR0     WB0     VLNA    VLNA sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XBN0B     CR0     WB0     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
 
 * turn-on delay
@@ -98,13 +98,13 @@ XGP0A     CN0     CR0     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=
 XGP0B     CN0     TD0     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XGN0A     CN0     CR0     GS0     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XGN0B     GS0     TD0     VSS     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XBP0C     CAS0    CN0     VDD     VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XBP0C     CAS0    CN0     VLNA    VLNA sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XBN0C     CAS0    CN0     VSS     VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * width bit 1
 XBP1A     WB1     WIDTH1  VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XBN1A     WB1     WIDTH1  VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XBP1B     CR1     WB1     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XBP1B     CR1     WB1     VLNA    VLNA sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XBN1B     CR1     WB1     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
 
 * turn-on delay
@@ -122,13 +122,13 @@ XGP1A     CN1     CR1     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=
 XGP1B     CN1     TD1     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XGN1A     CN1     CR1     GS1     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XGN1B     GS1     TD1     VSS     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XBP1C     CAS1    CN1     VDD     VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XBP1C     CAS1    CN1     VLNA    VLNA sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XBN1C     CAS1    CN1     VSS     VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * width bit 2
 XBP2A     WB2     WIDTH2  VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XBN2A     WB2     WIDTH2  VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XBP2B     CR2     WB2     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XBP2B     CR2     WB2     VLNA    VLNA sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XBN2B     CR2     WB2     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
 
 * turn-on delay
@@ -146,13 +146,13 @@ XGP2A     CN2     CR2     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=
 XGP2B     CN2     TD2     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XGN2A     CN2     CR2     GS2     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XGN2B     GS2     TD2     VSS     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XBP2C     CAS2    CN2     VDD     VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XBP2C     CAS2    CN2     VLNA    VLNA sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XBN2C     CAS2    CN2     VSS     VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * width bit 3
 XBP3A     WB3     WIDTH3  VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XBN3A     WB3     WIDTH3  VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XBP3B     CR3     WB3     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XBP3B     CR3     WB3     VLNA    VLNA sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XBN3B     CR3     WB3     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
 
 * turn-on delay
@@ -170,7 +170,7 @@ XGP3A     CN3     CR3     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=
 XGP3B     CN3     TD3     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XGN3A     CN3     CR3     GS3     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XGN3B     GS3     TD3     VSS     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XBP3C     CAS3    CN3     VDD     VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XBP3C     CAS3    CN3     VLNA    VLNA sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XBN3C     CAS3    CN3     VSS     VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * ----------------------------------------------------------------------

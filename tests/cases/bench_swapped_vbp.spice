@@ -6,7 +6,7 @@
 * replica leg (IREP), and SENSE brought out so the loop bench can open
 * the loop between X and SENSE. Other benches tie SENSE to X.
 
-.subckt espyn_bench VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 WIDTH3 WIDTH2 WIDTH1 WIDTH0
+.subckt espyn_bench VDD VSS VLNA TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 WIDTH3 WIDTH2 WIDTH1 WIDTH0
 + CUR2 CUR1 CUR0 TEST1 TEST0 RF_BIAS CAS3 CAS2 CAS1 CAS0 PAD X SENSE
 
 * ----------------------------------------------------------------------
@@ -14,9 +14,11 @@
 * ----------------------------------------------------------------------
 XREF      VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF_M espyn_ref
 XDIST     VDD VSS IREF CUR2 CUR1 CUR0 X_M ICOPY VBP espyn_dist
-XREPLICA  VDD VSS VG X WIDTH3 WIDTH2 WIDTH1 WIDTH0 CAS3 CAS2 CAS1 CAS0 espyn_replica
-XOTA      VDD VSS SENSE X VG RF_BIAS IREF VBP CUR2 CUR1 CUR0 espyn_ota
-XMUX      VDD VSS ICOPY VG PAD TEST1 TEST0 espyn_mux
+XREPLICA  VDD VSS VLNA VG X WIDTH3 WIDTH2 WIDTH1 WIDTH0 WIN CAS3 CAS2 CAS1 CAS0 espyn_replica
+XOTA      VDD VSS SENSE X VG RF_BIAS IREF VBP CUR2 CUR1 CUR0 HOLD espyn_ota
+XSETTLE   VDD VSS VG RF_BIAS VBP IREF WIDTH3 WIDTH2 WIDTH1 WIDTH0 CUR2 CUR1 CUR0 HOLD WIN espyn_settle
+XHOLD     VDD VSS VBP IREF HOLD espyn_hold
+XMUX      VDD VSS ICOPY RF_BIAS PAD TEST1 TEST0 VBP IREF espyn_mux
 
 * ----------------------------------------------------------------------
 * Meters
