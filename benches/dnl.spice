@@ -52,8 +52,16 @@ XB        VDD 0 VLNA TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 WIDTH3 WIDTH2 WIDTH1 WIDTH0
 XLNA      VLNA 0 RF_BIAS CAS3 CAS2 CAS1 CAS0 lna_core
 RPAD      PAD     0       10Meg
 
+* KLU takes about a quarter less time an operating point than Sparse.
+.options klu
+
 .control
 set num_threads=1
+
+* Only the vectors read below are kept, because a plot of every node
+* costs about a quarter of each operating point.
+save i(v.xb.virep) i(v.xb.viref) v(x) v(xb.xota.vxref) v(rf_bias) v(xb.vg)
+
 let supply = @vdd[dc]
 let current = vector(8)
 set failed = 0

@@ -7,7 +7,8 @@
 
 * Direct Newton fails here and costs about 1 s an operating point
 * before gmin stepping takes over, so start with gmin stepping.
-.options noopiter
+* KLU takes about a quarter less time an operating point than Sparse.
+.options noopiter klu
 
 * ----------------------------------------------------------------------
 * Supplies
@@ -79,7 +80,7 @@ foreach celsius 27 -40 85
     set failed = "$&count"
   else
     let gm = @m.xlna.xin0.msky130_fd_pr__nfet_01v8[gm]
-    let current = -1e3*i(vlna)
+    let current = -1e3*(i(vlna) + i(v.xbench.vivlna))
     echo "gm: $celsius C, LNA $&current mA, unit gm $&gm S"
     if $celsius = 27
       set reference = "$&gm"

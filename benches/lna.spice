@@ -7,7 +7,8 @@
 
 * Direct Newton fails here and costs about 1 s an operating point
 * before gmin stepping takes over, so start with gmin stepping.
-.options noopiter
+* KLU takes about a quarter less time an operating point than Sparse.
+.options noopiter klu
 
 * ----------------------------------------------------------------------
 * Supplies
@@ -59,6 +60,10 @@ RPAD      PAD     0       10meg
 
 .control
 set noaskquit
+
+* Each operating point keeps only these vectors, because a plot of every
+* node cost about a quarter of the bench time.
+save i(vlna) i(v.xbench.vivlna) i(v.xbench.viref) v(x) v(xbench.xota.vxref) v(rf_bias) v(xbench.vg) v(vdd)
 op
 let supply = v(vdd)
 set supply = "$&supply"
@@ -99,7 +104,7 @@ foreach current 0 1 2 3 4 5 6 7
       set failed = "$&count"
     else
       set previous = $curplot
-      let ilna = -i(vlna)
+      let ilna = -i(vlna) - i(v.xbench.vivlna)
       let iref = i(v.xbench.viref)
       if $current > 0
         let regulation = abs(v(x) - v(xbench.xota.vxref))

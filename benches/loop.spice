@@ -7,7 +7,8 @@
 
 * Direct Newton fails here and costs about 1 s an operating point
 * before gmin stepping takes over, so start with gmin stepping.
-.options noopiter
+* KLU takes about a quarter less time an operating point than Sparse.
+.options noopiter klu
 
 * ----------------------------------------------------------------------
 * Supplies
@@ -69,6 +70,10 @@ IPROBE    0       X       dc 0 ac 0
 
 .control
 set noaskquit
+
+* Only the vectors read below are kept, because a plot of every node
+* costs about a quarter of each operating point.
+save v(x) v(sense) i(vprobe) v(vdd)
 op
 let supply = v(vdd)
 set supply = "$&supply"

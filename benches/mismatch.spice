@@ -7,7 +7,8 @@
 
 * Direct Newton fails here and costs about 1 s an operating point
 * before gmin stepping takes over, so start with gmin stepping.
-.options noopiter
+* KLU takes about a quarter less time an operating point than Sparse.
+.options noopiter klu
 
 * ----------------------------------------------------------------------
 * Supplies
@@ -59,6 +60,11 @@ RPAD      PAD     0       10meg
 
 .control
 set noaskquit
+
+* Only the vectors read below are kept, because a plot of every node
+* costs about a quarter of each operating point.
+save i(vlna) i(v.xbench.vivlna) i(v.xbench.viref) v(x) v(xbench.xota.vxref) v(rf_bias) v(xbench.vg) v(vdd)
+
 op
 let supply = v(vdd)
 set supply = "$&supply"
@@ -90,7 +96,7 @@ foreach current 1 7
       quit 1
     end
     set previous = $curplot
-    let ilna = -i(vlna)
+    let ilna = -i(vlna) - i(v.xbench.vivlna)
     let iref = i(v.xbench.viref)
     let regulation = abs(v(x) - v(xbench.xota.vxref))
     let lag = abs(v(rf_bias) - v(xbench.vg))

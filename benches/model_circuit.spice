@@ -9,7 +9,8 @@
 
 * Direct Newton fails here and costs about 1 s an operating point
 * before gmin stepping takes over, so start with gmin stepping.
-.options noopiter
+* KLU takes about a quarter less time an operating point than Sparse.
+.options noopiter klu
 
 * ----------------------------------------------------------------------
 * Supplies
@@ -62,6 +63,11 @@ RPAD      PAD     0       10meg
 .control
 set noaskquit
 option numdgt=10
+
+* Only the vectors read below are kept, because a plot of every node
+* costs about a quarter of each operating point.
+save i(vlna) i(v.xbench.vivlna) i(v.xbench.viref) v(x) v(xbench.xota.vxref) v(rf_bias) v(xbench.vg) v(vdd)
+
 op
 let supply = v(vdd)
 set supply = "$&supply"
@@ -94,7 +100,7 @@ foreach current @CURRENTS@
       echo "model_circuit: no operating point at WIDTH=$width CUR=$current"
     else
       set previous = $curplot
-      let ilna = -i(vlna)
+      let ilna = -i(vlna) - i(v.xbench.vivlna)
       let iref = i(v.xbench.viref)
       let regulation = abs(v(x) - v(xbench.xota.vxref))
       let lag = abs(v(rf_bias) - v(xbench.vg))

@@ -60,7 +60,7 @@ VPAD      ICOPY   0       0.9
 * R_ISO into the LNA decoupling, VG held by a source
 * ----------------------------------------------------------------------
 VISO      VGI     0       @GATE@ ac 1
-XOTA      VDD 0 XLEG XLEG VGI RF_BIAS VBP IREF CUR2 CUR1 CUR0 0 espyn_ota
+XOTA      VDD 0 VLNA XLEG XLEG VGI RF_BIAS VBP IREF CUR2 CUR1 CUR0 0 espyn_ota
 XLNA      VLNA    0       RF_BIAS LCAS3   LCAS2   LCAS1   LCAS0   lna_core
 
 .control

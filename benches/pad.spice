@@ -56,8 +56,16 @@ VTESTER   TESTER  0       0.9
 RTESTER   TESTER  PAD     1k
 CTESTER   PAD     0       100p
 
+* KLU takes about a quarter less time an operating point than Sparse.
+.options klu
+
 .control
 set num_threads=1
+
+* Only the vectors read below are kept, because a plot of every node
+* costs about a quarter of each operating point.
+save i(vtester) i(v.xb.viref) v(x) v(xb.xota.vxref) v(rf_bias) v(xb.vg) v(xb.iref) v(xb.icopy)
+
 let supply = @vdd[dc]
 let worst = 0
 set failed = 0

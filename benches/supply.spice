@@ -39,9 +39,10 @@ XB        VDD 0 VLNA TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 WIDTH3 WIDTH2 WIDTH1 WIDTH0
 XLNA      VLNA    0       RF_BIAS CAS3 CAS2 CAS1 CAS0 lna_core
 
 .control
-save i(vsup) i(vlna)
+* The IP's draw from VLNA counts as IP supply.
+save i(vsup) i(vlna) i(v.xb.vivlna)
 tran 20n 120u uic
-let isup = -i(vsup)
+let isup = -i(vsup) + i(v.xb.vivlna)
 meas tran i_mean avg isup from=100u to=120u
 meas tran i_lna avg i(vlna) from=100u to=120u
 if abs(i_lna) < 1e-3

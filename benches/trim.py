@@ -111,7 +111,10 @@ def production_trim(workdir, header, netlist, cells):
     return picked, {row[0]: row[1] for row in rows}
 
 
-def main():
+def main(arguments):
+    trimmed_only = arguments == ["--trimmed-only"]
+    if arguments and not trimmed_only:
+        raise BenchError(f"unknown arguments {' '.join(arguments)}; the only option is --trimmed-only")
     workdir = Path(environment("SIGNOFF_DIR"))
     header = Path(environment("SIGNOFF_HEADER"))
     netlist = Path(environment("SIGNOFF_NETLIST"))
@@ -130,6 +133,17 @@ def main():
     trim_header = workdir / "trim_header.spice"
     trim_header.write_text(retarget_header(header.read_text(), TRIM_VDD, TRIM_TEMP))
     trimmed, pad_ua = production_trim(workdir, trim_header, netlist, cells)
+
+    # The mismatch samples need the trimmed reference alone, one operating
+    # point where the whole sweep takes 47.
+    if trimmed_only:
+        log = run_deck(workdir, "trim_point", fill(
+            "trim_point.spice", HEADER=header, NETLIST=netlist, CELLS=cells, TRIMMED=trimmed))
+        (value,) = read_points(log, "code_point", [(trimmed,)], 1)[(trimmed,)]
+        print(f"trim: code {trimmed} picked from {len(pad_ua)} pad readings, "
+              f"{pad_ua[trimmed]:.4f} uA at the code; run at {vdd} V and {temp} C")
+        print(f"iref_trimmed_ua = {1e6 * value:.6g}")
+        return
 
     # reference and LNA at the run's own supply and temperature
     log = run_deck(workdir, "trim_measure", fill(
@@ -155,7 +169,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchError, TrimError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         sys.exit(1)

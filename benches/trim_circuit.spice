@@ -13,11 +13,14 @@ VLNA      VLNA    0       {vdd}
 * ----------------------------------------------------------------------
 * Every pin is driven through 1 kohm. The control blocks alter the
 * sources, starting from WIDTH = 15, CUR = 7, TEST = 01 and TRIM = 0.
-VTRIM4    TS4     0       0
-VTRIM3    TS3     0       0
-VTRIM2    TS2     0       0
-VTRIM1    TS1     0       0
-VTRIM0    TS0     0       0
+* The trim pins decode one code source, so a DC sweep of VTRIMCODE steps
+* the code one LSB at a time and each point starts from the last one.
+VTRIMCODE TCODE   0       0
+BTRIM4    TS4     0       V = {vdd}*(floor((v(tcode)+0.5)/16) - 2*floor((v(tcode)+0.5)/32))
+BTRIM3    TS3     0       V = {vdd}*(floor((v(tcode)+0.5)/8) - 2*floor((v(tcode)+0.5)/16))
+BTRIM2    TS2     0       V = {vdd}*(floor((v(tcode)+0.5)/4) - 2*floor((v(tcode)+0.5)/8))
+BTRIM1    TS1     0       V = {vdd}*(floor((v(tcode)+0.5)/2) - 2*floor((v(tcode)+0.5)/4))
+BTRIM0    TS0     0       V = {vdd}*(floor(v(tcode)+0.5) - 2*floor((v(tcode)+0.5)/2))
 RTRIM4    TS4     TRIM4   1k
 RTRIM3    TS3     TRIM3   1k
 RTRIM2    TS2     TRIM2   1k

@@ -12,36 +12,38 @@
 
 * Direct Newton fails on the whole circuit and costs about 1 s an
 * operating point before gmin stepping takes over, so start with it.
-.options noopiter
+* KLU takes about a quarter less time an operating point than Sparse.
+.options noopiter klu
 
 .control
 set num_threads=1
+save i(v.xb.viref) i(vlna) i(v.xb.vivlna)
 let supply = @vdd[dc]
 let trimmed = @TRIMMED@
 
 * ----------------------------------------------------------------------
 * Reference at every code
 * ----------------------------------------------------------------------
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let bits = $code
-  alter vtrim4 dc = supply*(floor(bits/16) % 2)
-  alter vtrim3 dc = supply*(floor(bits/8) % 2)
-  alter vtrim2 dc = supply*(floor(bits/4) % 2)
-  alter vtrim1 dc = supply*(floor(bits/2) % 2)
-  alter vtrim0 dc = supply*(bits % 2)
-  op
-  let reference = i(v.xb.viref)
-  echo "code_point $code $&reference"
+* One sweep over the 32 codes. A code step moves IREF by under 2%, so
+* each point converges from the last in a few iterations, where a fresh
+* operating point takes several hundred.
+dc vtrimcode 0 31 1
+if length(v(tcode)) < 32
+  echo "trim_measure: code sweep stopped early"
+  quit 1
+end
+let reference = i(v.xb.viref)
+let code = 0
+while code < 32
+  let value = reference[code]
+  echo "code_point $&code $&value"
+  let code = code + 1
 end
 
 * ----------------------------------------------------------------------
 * LNA at the trimmed code
 * ----------------------------------------------------------------------
-alter vtrim4 dc = supply*(floor(trimmed/16) % 2)
-alter vtrim3 dc = supply*(floor(trimmed/8) % 2)
-alter vtrim2 dc = supply*(floor(trimmed/4) % 2)
-alter vtrim1 dc = supply*(floor(trimmed/2) % 2)
-alter vtrim0 dc = supply*(trimmed % 2)
+alter vtrimcode dc = trimmed
 
 foreach width 0 15
   let bits = $width
@@ -55,7 +57,7 @@ foreach width 0 15
     alter vcur1 dc = supply*(floor(bits/2) % 2)
     alter vcur0 dc = supply*(bits % 2)
     op
-    let lna = -i(vlna)
+    let lna = -i(vlna) - i(v.xb.vivlna)
     echo "lna_point $width $current $&lna"
   end
 end

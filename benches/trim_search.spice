@@ -16,17 +16,16 @@ BTEMP     trim_temp 0     V=temper
 * ----------------------------------------------------------------------
 * Pad readings
 * ----------------------------------------------------------------------
+* KLU takes about a quarter less time an operating point than Sparse.
+.options klu
+
 .control
 set num_threads=1
+save i(vtester) v(trim_temp)
 let supply = @vdd[dc]
 
 foreach code @CODES@
-  let bits = $code
-  alter vtrim4 dc = supply*(floor(bits/16) % 2)
-  alter vtrim3 dc = supply*(floor(bits/8) % 2)
-  alter vtrim2 dc = supply*(floor(bits/4) % 2)
-  alter vtrim1 dc = supply*(floor(bits/2) % 2)
-  alter vtrim0 dc = supply*(bits % 2)
+  alter vtrimcode dc = $code
   op
   let pad = i(vtester)
   let temperature = v(trim_temp)

@@ -2,7 +2,7 @@
 * espyn_ota.spice  Replica loop amplifier
 * ----------------------------------------------------------------------
 
-.subckt espyn_ota VDD VSS SENSE X VG RF_BIAS VBP VBPC CUR2 CUR1 CUR0 HOLD
+.subckt espyn_ota VDD VSS VLNA SENSE X VG RF_BIAS VBP VBPC CUR2 CUR1 CUR0 HOLD
 
 * ----------------------------------------------------------------------
 * Power-down detect
@@ -75,8 +75,10 @@ XNX       VXREF   NREF    VSS     VSS  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=
 * ----------------------------------------------------------------------
 * Drain reference
 * ----------------------------------------------------------------------
-* 2 uA x 150 kohm, VXREF = VDD - 0.3 V
-XRX       VDD     VXREF   VSS     sky130_fd_pr__res_high_po w=0.35 l=150
+* 2 uA x 150 kohm, VXREF = VLNA - 0.3 V. Hung from the LNA's own supply,
+* so the replica drain keeps the LNA drain's 0.3 V offset when that
+* supply sits off VDD; from VDD it moved the LNA current 0.52% at fast.
+XRX       VLNA    VXREF   VSS     sky130_fd_pr__res_high_po w=0.35 l=150
 
 * ----------------------------------------------------------------------
 * Level shift followers

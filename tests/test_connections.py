@@ -25,7 +25,7 @@ def test_bench_matches_top():
 def test_bench_has_both_meters():
     _, bench = read_subckt(BENCH, "espyn_bench")
     meters = {name for name, cell, _ in bench if cell == "v:0"}
-    assert meters == {"VIREF", "VIREP"}
+    assert meters == {"VIREF", "VIREP", "VIVLNA"}
 
 
 def test_moved_wire_is_caught():

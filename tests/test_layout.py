@@ -84,7 +84,7 @@ def test_partial_netlist_gets_the_missing_ones(tmp_path):
         (tmp_path / f"{cell}.spice").write_text("")
     text = ".subckt espyn_ref A\n.ends\n  .subckt espyn_ota A\n.ends\n"
     lines = trim.cell_includes(text, tmp_path).splitlines()
-    assert len(lines) == 3
+    assert len(lines) == len(trim.OTHER_CELLS) - 1
     assert not any("espyn_ota" in line for line in lines)
 
 

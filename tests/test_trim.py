@@ -169,6 +169,9 @@ if "pad_point" in deck:
     for code in re.search(r"foreach code ([0-9 ]+)", deck).group(1).split():
         code = int(code)
         print(f"pad_point {{code}} {{law(code, 0.95):.6E}} {{temp}} 1.8")
+elif "dc vtrimcode" not in deck:
+    trimmed = int(re.search(r"alter vtrimcode dc = (\\d+)", deck).group(1))
+    print(f"code_point {{trimmed}} {{law(trimmed, 0.96):.6E}}")
 else:
     trimmed = int(re.search(r"let trimmed = (\\d+)", deck).group(1))
     for code in range(32):
@@ -180,7 +183,7 @@ else:
 '''
 
 
-def run_script(tmp_path, mode):
+def run_script(tmp_path, mode, arguments=()):
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
     fake = bin_dir / "ngspice"
@@ -194,7 +197,7 @@ def run_script(tmp_path, mode):
     env.update(PATH=f"{bin_dir}{os.pathsep}{env['PATH']}", SIGNOFF_DIR=str(tmp_path / "run"),
                SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                SIGNOFF_VDD="1.62", SIGNOFF_TEMP="27")
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "trim.py")],
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "trim.py"), *arguments],
                           cwd=ROOT, env=env, capture_output=True, text=True)
 
 
@@ -218,6 +221,21 @@ def test_script_end_to_end_known_answer(tmp_path):
     assert values["range_error_pct"] == pytest.approx(100 * abs(0.96 * 74 / 70 - 1), rel=1e-4)
     header = (tmp_path / "run" / "trim_header.spice").read_text()
     assert ".temp 27\n" in header and ".param vdd=1.8\n" in header
+
+
+def test_trimmed_only_gives_the_trimmed_reference_alone(tmp_path):
+    result = run_script(tmp_path, "good", ["--trimmed-only"])
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values == {"iref_trimmed_ua": pytest.approx(9.6 * 74 / 70, rel=1e-5)}
+    assert not list((tmp_path / "run").glob("trim_measure*"))
+
+
+def test_unknown_argument_fails(tmp_path):
+    result = run_script(tmp_path, "good", ["--all-codes"])
+    assert result.returncode != 0
+    assert "--all-codes" in result.stderr
+    assert " = " not in result.stdout
 
 
 def test_script_reads_only_the_codes_asked(tmp_path):

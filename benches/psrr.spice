@@ -1,0 +1,146 @@
+* ----------------------------------------------------------------------
+* psrr.spice  RF_BIAS and LNA current against supply ripple
+* ----------------------------------------------------------------------
+
+.include benches/lna_core.spice
+.include benches/espyn_bench.spice
+
+* Direct Newton fails here and costs about 1 s an operating point
+* before gmin stepping takes over, so start with gmin stepping.
+* KLU takes about a quarter less time an operating point than Sparse.
+.options noopiter klu
+
+* ----------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------
+* Both supplies carry the same ripple, as they do on one rail.
+VDD       VDD     0       {vdd} ac 1
+VLNA      VLNA    0       {vdd} ac 1
+
+* ----------------------------------------------------------------------
+* Code pins, 1 kohm each
+* ----------------------------------------------------------------------
+* TRIM = 16 and TEST = 00. The .control loop sets WIDTH and CUR.
+VTRIM4    TRIM4S  0       {vdd}
+VTRIM3    TRIM3S  0       0
+VTRIM2    TRIM2S  0       0
+VTRIM1    TRIM1S  0       0
+VTRIM0    TRIM0S  0       0
+VWIDTH3   WIDTH3S 0       0
+VWIDTH2   WIDTH2S 0       0
+VWIDTH1   WIDTH1S 0       0
+VWIDTH0   WIDTH0S 0       0
+VCUR2     CUR2S   0       0
+VCUR1     CUR1S   0       0
+VCUR0     CUR0S   0       0
+VTEST1    TEST1S  0       0
+VTEST0    TEST0S  0       0
+
+RTRIM4    TRIM4S  TRIM4   1k
+RTRIM3    TRIM3S  TRIM3   1k
+RTRIM2    TRIM2S  TRIM2   1k
+RTRIM1    TRIM1S  TRIM1   1k
+RTRIM0    TRIM0S  TRIM0   1k
+RWIDTH3   WIDTH3S WIDTH3  1k
+RWIDTH2   WIDTH2S WIDTH2  1k
+RWIDTH1   WIDTH1S WIDTH1  1k
+RWIDTH0   WIDTH0S WIDTH0  1k
+RCUR2     CUR2S   CUR2    1k
+RCUR1     CUR1S   CUR1    1k
+RCUR0     CUR0S   CUR0    1k
+RTEST1    TEST1S  TEST1   1k
+RTEST0    TEST0S  TEST0   1k
+
+* ----------------------------------------------------------------------
+* Circuit, LNA and pad meter
+* ----------------------------------------------------------------------
+XBENCH    VDD 0 VLNA TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 WIDTH3 WIDTH2 WIDTH1 WIDTH0
++         CUR2 CUR1 CUR0 TEST1 TEST0 RF_BIAS CAS3 CAS2 CAS1 CAS0 PAD X X espyn_bench
+XLNA      VLNA    0       RF_BIAS CAS3 CAS2 CAS1 CAS0 lna_core
+RPAD      PAD     0       10meg
+
+.control
+set noaskquit
+let supply = @vdd[dc]
+set failed = 0
+set worstdc = 999
+set worsthf = 999
+set worstlnadc = 0
+set worstlnahf = 0
+
+* ----------------------------------------------------------------------
+* Ripple at 10 Hz and 1 MHz at the widest and narrowest banks
+* ----------------------------------------------------------------------
+* 10 Hz stands for DC. Rejection is the supply ripple over the RF_BIAS
+* ripple, and the LNA figure its current ripple per volt of supply.
+foreach width 0 15
+  foreach current 1 7
+    let level = floor($width/8)*supply
+    alter vwidth3 dc = $&level
+    let level = (floor($width/4) - 2*floor($width/8))*supply
+    alter vwidth2 dc = $&level
+    let level = (floor($width/2) - 2*floor($width/4))*supply
+    alter vwidth1 dc = $&level
+    let level = ($width - 2*floor($width/2))*supply
+    alter vwidth0 dc = $&level
+    let level = floor($current/4)*supply
+    alter vcur2 dc = $&level
+    let level = (floor($current/2) - 2*floor($current/4))*supply
+    alter vcur1 dc = $&level
+    let level = ($current - 2*floor($current/2))*supply
+    alter vcur0 dc = $&level
+    op
+    let ilna_dc = -i(vlna) - i(v.xbench.vivlna)
+    let regulation = abs(v(x) - v(xbench.xota.vxref))
+    if ilna_dc < 0.2m or regulation > 0.05
+      echo "psrr: LNA off or loop out of regulation at WIDTH=$width CUR=$current"
+      let count = $failed + 1
+      set failed = "$&count"
+    else
+      set ilnadc = "$&ilna_dc"
+      ac dec 1 10 1meg
+      if length(frequency) ne 6
+        echo "psrr: no AC result at WIDTH=$width CUR=$current"
+        let count = $failed + 1
+        set failed = "$&count"
+      else
+        let ilna_ac = -i(vlna) - i(v.xbench.vivlna)
+        let rejection = -20*log10(mag(v(rf_bias)))
+        let lna = 100*mag(ilna_ac)/$ilnadc
+        let rejection_dc = rejection[0]
+        let rejection_hf = rejection[5]
+        let lna_dc = lna[0]
+        let lna_hf = lna[5]
+        echo "psrr: WIDTH=$width CUR=$current, RF_BIAS $&rejection_dc dB at 10 Hz, $&rejection_hf dB at 1 MHz; LNA $&lna_dc %/V, $&lna_hf %/V"
+        if rejection_dc < $worstdc
+          set worstdc = "$&rejection_dc"
+        end
+        if rejection_hf < $worsthf
+          set worsthf = "$&rejection_hf"
+        end
+        if lna_dc > $worstlnadc
+          set worstlnadc = "$&lna_dc"
+        end
+        if lna_hf > $worstlnahf
+          set worstlnahf = "$&lna_hf"
+        end
+      end
+    end
+    destroy all
+  end
+end
+
+* ----------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------
+if $failed > 0
+  echo "psrr: $failed points failed, no figures"
+  quit 1
+end
+echo "rejection_dc_db = $worstdc"
+echo "rejection_1mhz_db = $worsthf"
+echo "lna_ripple_dc_pct_v = $worstlnadc"
+echo "lna_ripple_1mhz_pct_v = $worstlnahf"
+.endc
+
+.end
