@@ -83,6 +83,28 @@ let final = 100 * abs(i_final / $iprog - 1)
 echo "settle_error_pct = $&settle"
 echo "final_error_pct = $&final"
 
+* ramp peak
+* Largest LNA current from the start of the ramp to the 50 us point,
+* against the programmed value. A peak under half of it means no LNA
+* current or a sign error, and the run must fail then, not pass.
+let tlast = time[length(time) - 1]
+if tlast < $tsettle
+  echo "startup: transient stopped at $&tlast s, no ramp peak"
+  quit 1
+end
+let programmed = $iprog
+if programmed <= 0
+  echo "startup: no programmed current for the ramp peak"
+  quit 1
+end
+meas tran i_peak max ilna from=0 to=$tsettle
+let peak = i_peak / programmed
+if peak < 0.5
+  echo "startup: LNA peak $&i_peak A is under half the programmed $&programmed A"
+  quit 1
+end
+echo "ramp_peak = $&peak"
+
 * curves on 2001 even steps
 let ramp = $tstop - 250u
 set ramp = $&ramp
