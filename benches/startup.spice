@@ -45,7 +45,7 @@ XB        VDD 0 VLNA TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 WIDTH3 WIDTH2 WIDTH1 WIDTH0
 XLNA      VLNA    0       RF_BIAS CAS3 CAS2 CAS1 CAS0 lna_core
 
 .control
-save i(vlna) i(v.xb.viref) v(pvdd) v(pramp) v(vdd)
+save i(vlna) i(v.xb.vivlna) i(v.xb.viref) v(pvdd) v(pramp) v(vdd)
 
 * programmed current from the settled operating point
 op
@@ -73,7 +73,7 @@ set iprog = $&iprog
 * The largest step grows with the ramp (220 ns for 1 ms), because a
 * 20 ns step over the whole slow ramp cost most of the bench's time.
 tran 20n $tstop 0 $tmax uic
-let ilna = -i(vlna)
+let ilna = -i(vlna) - i(v.xb.vivlna)
 * averaged over the microsecond before the 50 us point, to read through
 * the coils' numerical ringing without crediting later settling
 meas tran i_settle avg ilna from=$tearly to=$tsettle
@@ -82,6 +82,28 @@ let settle = 100 * abs(i_settle / i_final - 1)
 let final = 100 * abs(i_final / $iprog - 1)
 echo "settle_error_pct = $&settle"
 echo "final_error_pct = $&final"
+
+* ramp peak
+* Largest LNA current from the start of the ramp to the 50 us point,
+* against the programmed value. A peak under half of it means no LNA
+* current or a sign error, and the run must fail then, not pass.
+let tlast = time[length(time) - 1]
+if tlast < $tsettle
+  echo "startup: transient stopped at $&tlast s, no ramp peak"
+  quit 1
+end
+let programmed = $iprog
+if programmed <= 0
+  echo "startup: no programmed current for the ramp peak"
+  quit 1
+end
+meas tran i_peak max ilna from=0 to=$tsettle
+let peak = i_peak / programmed
+if peak < 0.5
+  echo "startup: LNA peak $&i_peak A is under half the programmed $&programmed A"
+  quit 1
+end
+echo "ramp_peak = $&peak"
 
 * curves on 2001 even steps
 let ramp = $tstop - 250u
