@@ -105,13 +105,20 @@ foreach width 0 15
         set failed = "$&count"
       else
         let ilna_ac = -i(vlna) - i(v.xbench.vivlna)
-        let rejection = -20*log10(mag(v(rf_bias)))
+        let vrf = v(rf_bias)
+
+        * ripple figures
+        if $ilnadc <= 0 or vecmin(mag(vrf)) <= 0
+          echo "psrr: no LNA current or no ripple on RF_BIAS"
+          quit 1
+        end
+        let rejection = -20*log10(mag(vrf))
         let lna = 100*mag(ilna_ac)/$ilnadc
         let rejection_dc = rejection[0]
-        let rejection_hf = rejection[5]
+        let rejection_hf = rejection[length(rejection) - 1]
         let lna_dc = lna[0]
-        let lna_hf = lna[5]
-        echo "psrr: WIDTH=$width CUR=$current, RF_BIAS $&rejection_dc dB at 10 Hz, $&rejection_hf dB at 1 MHz; LNA $&lna_dc %/V, $&lna_hf %/V"
+        let lna_hf = lna[length(lna) - 1]
+        echo "psrr point: $&rejection_dc dB and $&rejection_hf dB, $&lna_dc %/V and $&lna_hf %/V"
         if rejection_dc < $worstdc
           set worstdc = "$&rejection_dc"
         end
@@ -124,6 +131,7 @@ foreach width 0 15
         if lna_hf > $worstlnahf
           set worstlnahf = "$&lna_hf"
         end
+        * end of ripple figures
       end
     end
     destroy all
@@ -133,7 +141,7 @@ end
 * ----------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------
-if $failed > 0
+if $failed > 0 or $worstdc > 998
   echo "psrr: $failed points failed, no figures"
   quit 1
 end
