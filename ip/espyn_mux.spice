@@ -130,7 +130,7 @@ XNBR      BR       N        VSS      VSS  sky130_fd_pr__nfet_01v8 w=4    l=1    
 XPOFF     P        SELBB    VSS      VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
 
 * output capacitor
-* About 1.2 pF holds the phase margin above 79 deg on a bare pad, where
+* About 1.2 pF holds the phase margin above 82 deg on a bare pad, where
 * the 30 fF of wire alone gave 23 deg. The tester's 100 pF needs none.
 XCOUT     PAD      VSS      sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
