@@ -3,7 +3,6 @@
 * ----------------------------------------------------------------------
 
 .subckt espyn_replica VDD VSS VLNA VG X WIDTH3 WIDTH2 WIDTH1 WIDTH0 WIN CAS3 CAS2 CAS1 CAS0
-.param ldelay = 2000  wdelay = 50
 
 * ----------------------------------------------------------------------
 * Finger bank
@@ -67,15 +66,23 @@ RREP      S       VSS     sky130_fd_pr__res_generic_m1 w=0.5 l=223
 * Cascode gate drivers
 * ----------------------------------------------------------------------
 * The replica's own cascode line CRk follows WIDTHk at once. The LNA's
-* line CASk turns off at once too, but turns on only after DLk has
-* charged through RDk and CDk to the threshold of the long inverter,
-* so the LNA's new units see RF_BIAS already moved by the loop. RDk and
-* CDk are the same res_high_po and MIM as R_ISO and C_D, so the delay
-* tracks their time constant over the corners.
+* line CASk turns off at once too, but turns on only once the settling
+* window (WIN, from espyn_settle) that its own edge opened has closed,
+* so the LNA's new units see RF_BIAS already at the new VG. A latch per
+* bit holds the line on through later windows and is cleared by the
+* bit alone.
+*
+* CRk rises within a nanosecond of WIDTHk while WIN takes a few
+* nanoseconds to rise, so the latch is set from a copy of the bit
+* delayed by about 40 ns (WDk), never from the bit itself.
 *
 * The pull-up of each CASk driver is weak and lets the line rise in
 * about 0.35 us at tt, because a step of the LNA current in a few ns
 * rings the drain coil and overshoots. The pull-down stays strong.
+
+* window closed
+XWP       WINB    WIN     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XWN       WINB    WIN     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
 
 * width bit 0
 XBP0A     WB0     WIDTH0  VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
@@ -83,21 +90,31 @@ XBN0A     WB0     WIDTH0  VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=
 XBP0B     CR0     WB0     VLNA    VLNA sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XBN0B     CR0     WB0     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
 
-* turn-on delay
-XDP0      PU0     WB0     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XRD0      PU0     DL0     VSS     sky130_fd_pr__res_high_po w=0.35 l={ldelay}
-XCD0      DL0     VSS     sky130_fd_pr__cap_mim_m3_1 w={wdelay} l={wdelay}
-XDN0      DL0     WB0     VSS     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XTP0A     TB0     DL0     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XTN0A     TB0     DL0     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=1    ad=0.145  as=0.145  pd=1.58  ps=1.58
-XTP0B     TD0     TB0     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XTN0B     TD0     TB0     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+* set delay
+XDP0      WD0     WB0     VDD     VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XDN0      WD0     WB0     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XCD0      WD0     VSS     sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* LNA line, on when CRk and TDk are both high
+* latch, QBk = NOT(Qk OR (WDk AND WINB)), Qk = NOR(WBk, QBk)
+* WINB sits on top of the stack. With WDk on top, the stack node,
+* left at VSS and floating once WIN rose, shared its charge with QBk
+* as WDk rose and flipped the latch inside the window.
+XQP0A     QU0     Q0      VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XQP0B     QB0     WD0     QU0     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XQP0C     QB0     WINB    QU0     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XQN0A     QB0     Q0      VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XQN0B     QB0     WINB    QS0     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XQN0C     QS0     WD0     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XQP0D     QN0     WB0     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XQP0E     Q0      QB0     QN0     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XQN0D     Q0      WB0     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XQN0E     Q0      QB0     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+
+* LNA line, on when CRk and Qk are both high
 XGP0A     CN0     CR0     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XGP0B     CN0     TD0     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XGP0B     CN0     Q0      VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XGN0A     CN0     CR0     GS0     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XGN0B     GS0     TD0     VSS     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XGN0B     GS0     Q0      VSS     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XBP0C     CAS0    CN0     VLNA    VLNA sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XBN0C     CAS0    CN0     VSS     VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
@@ -107,21 +124,31 @@ XBN1A     WB1     WIDTH1  VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=
 XBP1B     CR1     WB1     VLNA    VLNA sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XBN1B     CR1     WB1     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
 
-* turn-on delay
-XDP1      PU1     WB1     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XRD1      PU1     DL1     VSS     sky130_fd_pr__res_high_po w=0.35 l={ldelay}
-XCD1      DL1     VSS     sky130_fd_pr__cap_mim_m3_1 w={wdelay} l={wdelay}
-XDN1      DL1     WB1     VSS     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XTP1A     TB1     DL1     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XTN1A     TB1     DL1     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=1    ad=0.145  as=0.145  pd=1.58  ps=1.58
-XTP1B     TD1     TB1     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XTN1B     TD1     TB1     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+* set delay
+XDP1      WD1     WB1     VDD     VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XDN1      WD1     WB1     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XCD1      WD1     VSS     sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* LNA line, on when CRk and TDk are both high
+* latch, QBk = NOT(Qk OR (WDk AND WINB)), Qk = NOR(WBk, QBk)
+* WINB sits on top of the stack. With WDk on top, the stack node,
+* left at VSS and floating once WIN rose, shared its charge with QBk
+* as WDk rose and flipped the latch inside the window.
+XQP1A     QU1     Q1      VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XQP1B     QB1     WD1     QU1     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XQP1C     QB1     WINB    QU1     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XQN1A     QB1     Q1      VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XQN1B     QB1     WINB    QS1     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XQN1C     QS1     WD1     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XQP1D     QN1     WB1     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XQP1E     Q1      QB1     QN1     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XQN1D     Q1      WB1     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XQN1E     Q1      QB1     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+
+* LNA line, on when CRk and Qk are both high
 XGP1A     CN1     CR1     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XGP1B     CN1     TD1     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XGP1B     CN1     Q1      VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XGN1A     CN1     CR1     GS1     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XGN1B     GS1     TD1     VSS     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XGN1B     GS1     Q1      VSS     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XBP1C     CAS1    CN1     VLNA    VLNA sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XBN1C     CAS1    CN1     VSS     VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
@@ -131,21 +158,31 @@ XBN2A     WB2     WIDTH2  VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=
 XBP2B     CR2     WB2     VLNA    VLNA sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XBN2B     CR2     WB2     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
 
-* turn-on delay
-XDP2      PU2     WB2     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XRD2      PU2     DL2     VSS     sky130_fd_pr__res_high_po w=0.35 l={ldelay}
-XCD2      DL2     VSS     sky130_fd_pr__cap_mim_m3_1 w={wdelay} l={wdelay}
-XDN2      DL2     WB2     VSS     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XTP2A     TB2     DL2     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XTN2A     TB2     DL2     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=1    ad=0.145  as=0.145  pd=1.58  ps=1.58
-XTP2B     TD2     TB2     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XTN2B     TD2     TB2     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+* set delay
+XDP2      WD2     WB2     VDD     VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XDN2      WD2     WB2     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XCD2      WD2     VSS     sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* LNA line, on when CRk and TDk are both high
+* latch, QBk = NOT(Qk OR (WDk AND WINB)), Qk = NOR(WBk, QBk)
+* WINB sits on top of the stack. With WDk on top, the stack node,
+* left at VSS and floating once WIN rose, shared its charge with QBk
+* as WDk rose and flipped the latch inside the window.
+XQP2A     QU2     Q2      VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XQP2B     QB2     WD2     QU2     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XQP2C     QB2     WINB    QU2     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XQN2A     QB2     Q2      VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XQN2B     QB2     WINB    QS2     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XQN2C     QS2     WD2     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XQP2D     QN2     WB2     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XQP2E     Q2      QB2     QN2     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XQN2D     Q2      WB2     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XQN2E     Q2      QB2     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+
+* LNA line, on when CRk and Qk are both high
 XGP2A     CN2     CR2     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XGP2B     CN2     TD2     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XGP2B     CN2     Q2      VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XGN2A     CN2     CR2     GS2     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XGN2B     GS2     TD2     VSS     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XGN2B     GS2     Q2      VSS     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XBP2C     CAS2    CN2     VLNA    VLNA sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XBN2C     CAS2    CN2     VSS     VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
@@ -155,21 +192,31 @@ XBN3A     WB3     WIDTH3  VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=
 XBP3B     CR3     WB3     VLNA    VLNA sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XBN3B     CR3     WB3     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
 
-* turn-on delay
-XDP3      PU3     WB3     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XRD3      PU3     DL3     VSS     sky130_fd_pr__res_high_po w=0.35 l={ldelay}
-XCD3      DL3     VSS     sky130_fd_pr__cap_mim_m3_1 w={wdelay} l={wdelay}
-XDN3      DL3     WB3     VSS     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XTP3A     TB3     DL3     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XTN3A     TB3     DL3     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=1    ad=0.145  as=0.145  pd=1.58  ps=1.58
-XTP3B     TD3     TB3     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XTN3B     TD3     TB3     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+* set delay
+XDP3      WD3     WB3     VDD     VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XDN3      WD3     WB3     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XCD3      WD3     VSS     sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* LNA line, on when CRk and TDk are both high
+* latch, QBk = NOT(Qk OR (WDk AND WINB)), Qk = NOR(WBk, QBk)
+* WINB sits on top of the stack. With WDk on top, the stack node,
+* left at VSS and floating once WIN rose, shared its charge with QBk
+* as WDk rose and flipped the latch inside the window.
+XQP3A     QU3     Q3      VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XQP3B     QB3     WD3     QU3     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XQP3C     QB3     WINB    QU3     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XQN3A     QB3     Q3      VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XQN3B     QB3     WINB    QS3     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XQN3C     QS3     WD3     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XQP3D     QN3     WB3     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XQP3E     Q3      QB3     QN3     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XQN3D     Q3      WB3     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XQN3E     Q3      QB3     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+
+* LNA line, on when CRk and Qk are both high
 XGP3A     CN3     CR3     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XGP3B     CN3     TD3     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XGP3B     CN3     Q3      VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XGN3A     CN3     CR3     GS3     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XGN3B     GS3     TD3     VSS     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XGN3B     GS3     Q3      VSS     VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XBP3C     CAS3    CN3     VLNA    VLNA sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XBN3C     CAS3    CN3     VSS     VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
