@@ -12,6 +12,13 @@ VWA       WA      0       PWL(0 {base1} 150u {base1} 150.1u {first} 151u {first}
 VWB       WB      0       PWL(0 {base0} 120u {base0} 120.1u 0.2916 121u 0.2916 121.1u {base0}
 +                             200u {base0} 200.1u 0.303 221u 0.303 221.1u {base0} 320u {base0})
 VLNA      NL      0       0
+
+* the VLNA pin meter of the bench top, carrying nothing here
+.subckt pin_meter A
+VIVLNA    A       0       0
+.ends pin_meter
+XB        MB      pin_meter
+RB        MB      0       1k
 BLNA      NL      0       I = 1m*(v(coden)*v(wa) + (1 - v(coden))*v(wb))
 
 * RF_BIAS at 0.7 V, the pad off by read1 and read0 mV at the reading
