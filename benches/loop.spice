@@ -60,6 +60,15 @@ RPAD      PAD     0       10meg
 CPAD      PAD     0       100p
 
 * ----------------------------------------------------------------------
+* Settling window
+* ----------------------------------------------------------------------
+* WIN is a net inside the bench top. The third pass forces it high
+* through RWIN, which holds the RF_BIAS follower on, and RWIN stays at
+* 1 Tohm otherwise.
+VWIN      WINSRC  0       {vdd}
+RWIN      WINSRC  xbench.win 1e12
+
+* ----------------------------------------------------------------------
 * Tian probe
 * ----------------------------------------------------------------------
 * The loop runs from SENSE (follower gate) round to X (replica drain).
@@ -73,7 +82,7 @@ set noaskquit
 
 * Only the vectors read below are kept, because a plot of every node
 * costs about a quarter of each operating point.
-save v(x) v(sense) i(vprobe) v(vdd)
+save v(x) v(sense) i(vprobe) v(vdd) v(xbench.xsettle.sw)
 op
 let supply = v(vdd)
 set supply = "$&supply"
@@ -82,20 +91,35 @@ set previous = $curplot
 set worstlow = 999
 
 * ----------------------------------------------------------------------
-* Code sweep, TEST = 00 then TEST = 10
+* Code sweep, TEST = 00, TEST = 10, then TEST = 00 with the window open
 * ----------------------------------------------------------------------
-* With TEST = 10 the pad load sits behind the mux's 100 kohm, so the
-* smallest and largest replica gm (CUR = 1 and 7) bound that case.
-foreach test 0 2
+* With TEST = 10 the pad buffer reads RF_BIAS on a gate, so the
+* smallest and largest replica gm (CUR = 1 and 7) bound that case. The
+* open window puts the follower on RF_BIAS, behind R_ISO, so the same
+* two codes at every width bound it too.
+foreach pass 0 2 4
   set worst = 999
-  if $test = 0
-    set codes = ( 1 2 3 4 5 6 7 )
-  else
+  set test = $pass
+  set codes = ( 1 2 3 4 5 6 7 )
+  if $pass > 0
     set codes = ( 1 7 )
   end
-  let level = floor($test/2)*$supply
+  if $pass = 4
+    set test = 0_window
+    alter rwin = 1
+    op
+    if v(xbench.xsettle.sw) < 0.5*$supply
+      echo "loop: forcing WIN did not turn the follower on"
+      quit 1
+    end
+    set previous = $curplot
+  end
+  let level = floor($pass/2)*$supply
+  if $pass = 4
+    let level = 0
+  end
   alter vtest1 dc = $&level
-  let level = ($test - 2*floor($test/2))*$supply
+  let level = ($pass - 2*floor($pass/2))*$supply
   alter vtest0 dc = $&level
   foreach current $codes
     foreach width 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -154,6 +178,7 @@ foreach test 0 2
           end
           let k = k + 1
         end
+        echo "point $test $width $current $&margin"
         let low = 20*log10(magnitude[20])
         if real(gain[0]) <= 0 or margin > 360
           echo "loop: no unity crossing of a negative loop at TEST=$test WIDTH=$width CUR=$current"
@@ -181,10 +206,14 @@ foreach test 0 2
       set previous = $curplot
     end
   end
-  if $test = 0
+  if $pass = 0
     set normal = $worst
-  else
+  end
+  if $pass = 2
     set padmode = $worst
+  end
+  if $pass = 4
+    set window = $worst
   end
 end
 
@@ -197,6 +226,7 @@ if $failed > 0
 end
 echo "pm_deg = $normal"
 echo "pm_deg = $padmode"
+echo "pm_deg = $window"
 echo "loop_gain_db = $worstlow"
 .endc
 

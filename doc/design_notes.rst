@@ -747,6 +747,10 @@ Trim bench without the other cells
 6.1 Cascode line sequencing
 ---------------------------
 
+The RC sequencer below was replaced by the settling window of section
+8.2, which turns the LNA's new lines on once RF_BIAS has followed VG.
+It is kept here as the record of the first fix.
+
 The replica's cascode gates and the LNA's cascode lines are driven
 apart. Each width bit drives an internal line (CRk) to the replica's own
 cascodes, which follows WIDTHk at once in both directions. The LNA's
@@ -1221,3 +1225,365 @@ the group is copied. The replica then holds one finger too many at
 WIDTH 4 to 7 and one too few at WIDTH 8 to 11. The model takes one finger
 for each LNA unit, so the model row catches it: 19.8% at tt in a run of
 ``signoff sim`` on a patched copy, against its limit of 1%.
+
+8 Code steps, test modes, power-up and the LNA supply
+=====================================================
+
+The signed-off circuit misbehaved between the rows: on code steps, in
+the test modes, on a slow power-up and with the LNA's own supply off
+VDD (design review, items N1 to N4). Each was mended at its cause and
+is held by a project row. Unless a section names another run, its
+figures come from ``signoff sim signoff/espyn.toml BENCH --corner
+CORNER -j 1`` on the schematic with the extracted reference.
+
+8.1 LNA supply pin
+------------------
+
+The LNA's fixed cascode gate and its CAS lines sit on the LNA's own
+supply, which an IR drop can put up to 100 mV below VDD. The replica's
+fixed cascode gate, the drivers of its own cascode lines (CRk) and the
+drivers of the CAS lines now hang from a VLNA pin tied to that supply,
+so the replica's cascodes see the gate voltage that the LNA's see. The
+drain reference VXREF hangs from VLNA too (2 uA through 150 kohm), so
+the replica drain X stays 0.3 V below the LNA's drain whatever the
+offset between the two supplies. VLNA may lie from VDD - 100 mV to
+VDD + 50 mV. The upper end is set by the distribution legs, whose
+headroom shrinks as X rises toward VDD.
+
+The supply_split bench holds VDD at the corner's supply and sweeps VLNA
+over that range in 50 mV steps at WIDTH 0 and 15 and CUR 1 and 7. Every
+point must keep X within 50 mV of VXREF, so the bench also checks the
+legs' headroom at the upper end. The project row supply_split holds
+the LNA current's change against VLNA = VDD to 0.5%. The table below
+gives the runs of ``signoff sim signoff/espyn.toml supply_split`` at
+each corner, on the schematic with the extracted reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VXREF from VDD (%)
+     - VXREF from VLNA (%)
+   * - tt
+     - 0.426
+     - 0.073
+   * - slow
+     - 0.408
+     - 0.080
+   * - fast
+     - 0.523
+     - 0.084
+   * - slow_hot
+     - 0.373
+     - 0.092
+   * - fast_cold
+     - 0.484
+     - 0.065
+
+Two failures were met on the way.
+
+VXREF on VDD
+   With only the cascode gates on VLNA, VLNA = VDD - 100 mV lowered the
+   LNA drain by 100 mV against X, and the cascodes passed that into the
+   finger current. The LNA current moved 0.52% at fast, over the 0.5%
+   of the row. VXREF now hangs from VLNA.
+
+The IP's VLNA current counted as LNA current
+   The benches took the LNA current as the current of the LNA's supply
+   source, which now also feeds the 2 uA of VXREF. The lna row read
+   2.01% at tt against 1.30% before. espyn_bench now meters its VLNA
+   pin (VIVLNA), every bench subtracts that meter from the supply
+   current, and the supply bench adds it to the IP's own current.
+
+8.2 Settling window
+-------------------
+
+espyn_settle replaces the RC delay of section 6.1. Every WIDTH and CUR
+bit meets a copy of itself through a slow inverter, so for 3 to 10 ns
+after either edge of any bit a wired pair of nodes flags it, and the
+release of the power-up hold does the same. The flag empties two
+timing capacitors that charge again from VBP at about 0.2 uA, so their
+time follows I_REF as the OTA's own slew does. WIN stays high until
+both have charged. The shorter timer is also emptied for as long as
+the follower slews, so WIN falls about 0.7 us after RF_BIAS last came
+within about 9 mV of VG. The longer one, three times the capacitance,
+closes the window 1.4 to 3 us after the edge whatever the follower
+does, so the window can never stick open.
+
+During the window a symmetrical OTA follows VG onto RF_BIAS. Its input
+pair (nfet_01v8_lvt, W = 20 um, L = 0.5 um, weak inversion) takes VG on
+one gate and RF_BIAS on the other, so VG sees only a gate and C_D is
+the follower's own dominant pole. Each output side is eight units of
+its mirror, 24 uA at rest and up to 48 uA in a slew (2.4 V/us into
+C_D). The output reaches RF_BIAS through a transmission gate that
+closes after the bias is up and opens before it falls, because a
+follower that shut down behind a closed switch kicked about 12 mV into
+C_D. Closed, the switch leaks picoamperes, where the lvt pull-up leaks
+nanoamperes hot and 0.17 nA through R_ISO already moves the LNA current
+by 0.05%. The follower stays on about 1.4 us after WIN falls, while the
+LNA's new cascode lines rise and their units push 5 to 12 mV into
+RF_BIAS. R_ISO stays between VG and RF_BIAS in every state.
+
+In espyn_replica the replica's own cascode lines still follow WIDTH at
+once. Each LNA line CASk turns off at once and turns on only after the
+window that its own edge opened has closed. A latch per bit holds the
+line on through later windows and is cleared with the bit. The latch is
+set from a copy of the bit delayed by a few nanoseconds, because CRk
+rises within a nanosecond of WIDTHk while WIN takes a few to rise. The
+weak pull-up of each CAS driver stays, so each line still rises over
+about 0.35 us. The RC delay's resistors and capacitors (about
+10000 um2) are gone.
+
+The function bench keeps its first ten steps and adds, held 12 us each,
+WIDTH 15 to 0 and 0 to 15 at CUR 7, 15 to 1 and 1 to 15 at CUR 1, 7 to
+8 and 8 to 7 at CUR 4, CUR 0 to 4 at WIDTH 7 and CUR 0 to 7 and 7 to 0
+at WIDTH 0. It prints settle_us, the longest time from a code edge
+until the LNA current stays within 3% of its final value (for a step
+to CUR 0, within 3% of the programmed value before it), and step_dip,
+the lowest LNA current in a hold against the smaller programmed value.
+The loop bench runs a third pass over every width and current code
+with WIN forced high, so the follower is on while the margin is read.
+Every figure is in the README's results table from the last full run.
+
+Failures met while the window was designed:
+
+Floating latch node
+   The first latch had the delayed bit on top of its set stack. The
+   stack node floated at VSS once WIN rose, shared its charge with the
+   latch when the bit rose, and flipped it inside the window. WIN's
+   complement now sits on top of the stack.
+
+Short bit pulses
+   A bit pulse near 1 ns left the longer timer partly full at the slow
+   corner and cut the window short. A weak pull-up now stretches the
+   reset to 9 to 26 ns.
+
+Follower shut down behind a closed switch
+   Turning the bias and the switch off together kicked about 12 mV into
+   C_D. The switch now opens about 4 ns before the bias falls and closes
+   after it rises.
+
+8.3 Pad buffer
+--------------
+
+The 100 kohm series path from VG to the pad is gone. In TEST = 10 a
+single-stage folded-cascode follower reads RF_BIAS on one gate of its
+input pair and drives the pad, which is also its other gate, so a
+driven or charged pad reaches VG and RF_BIAS only through gate
+capacitance. Its bias is the copy leg's 10 uA, steered into the
+buffer's bias diode in TEST = 10 in place of the pad, so it adds
+nothing to VBP or VBPC. The input pair is nfet_01v8_lvt (W = 20 um,
+L = 0.5 um, 3 uA each), because pfet_01v8 cannot take 1.05 V at
+VDD = 1.62 V and nfet_01v8 needs about 0.7 V of gate drive cold. The
+tail leaves 0.08 V with RF_BIAS at 0.45 V (fast). The fold sources (8 uA
+a side), the PMOS cascodes at about VDD - 0.3 V and a self-biased NMOS
+cascode mirror complete it, and a 1.2 pF MIM on the pad keeps 83 deg of
+margin on a bare pad (23 deg with its 30 fF of wire alone). Off, every
+bias line is pulled to its rail and the buffer leaks at most 18 pA into
+the pad at fast. TEST = 10 draws 32 uA more than TEST = 00 at tt. The
+supply row (TEST = 01) did not move.
+
+The buffer was simulated alone outside signoff, with the distribution
+cell and an ideal 10 uA reference, with its loop opened at the feedback
+gate. Into 100 pF with 10 Mohm the margin is at least 89.99 deg at 0.45
+and 1.05 V at every corner, and the pad reads RF_BIAS within 2.04 mV
+from 0.45 to 1.1 V (slow at 0.45 V reads 3.6 mV low, below slow's own
+RF_BIAS range). The testmode bench runs TEST 01 to 10 to 00 six times
+at WIDTH 15, CUR 7 and at WIDTH 0, CUR 1: with the pad held at 0, 0.9
+and 1.8 V through 1 kohm, floating on 100 pF after the tester held it
+at 0 and at 1.8 V, and read with 10 Mohm and 100 pF. The steady change
+of the LNA current is at most 0.012% at every corner, and all of the
+test_shift figure comes from edge peaks, worst at slow with the pad
+held at 1.8 V, where the copy leg recovers from driving back into the
+pad in TEST = 01.
+
+At fast the fold nodes overshoot to 2.05 V for 0.28 us in all at the
+turn-off edges. The copy-select node CA of the existing decode charges
+to 2.34 V after the 01 to 10 edge, as it did before the buffer. Both
+are written down here and were not mended.
+
+Failures met while the buffer was designed:
+
+Bias from the distribution
+   Fold sources built as distribution cells on VBP and VBPC dumped
+   charge onto the IREF line when their cascode gates switched, and the
+   01 to 10 edges moved the LNA current by 1.87 to 2.33% even with one
+   cell and a local mirror. The bias now comes from the copy current.
+
+Tail ahead of the folds
+   A tail mirrored from the bias diode turned on in 50 ns, while the
+   PMOS gate line took 0.5 us, pulled the fold and tail nodes to VSS
+   and drew 1.4 to 1.7 mV from RF_BIAS (about 1.1% of LNA current). The
+   tail now mirrors a PMOS unit on the fold line.
+
+Floating fold nodes
+   Left floating when off, the fold nodes sat at up to 2.09 V after a
+   turn-off edge. They are now held at VDD.
+
+Bare pad
+   With its 30 fF of wire alone the margin was 23 deg. The 1.2 pF output
+   capacitor was added.
+
+8.4 Power-up hold
+-----------------
+
+espyn_hold keeps HOLD high from the start of the supply ramp until the
+reference carries most of its current. HOLD powers the OTA down as code
+0 does, so VG sits at VSS and the LNA stays off while the supply, the
+reference and the codes come up. It is a plain CMOS output, so a second
+bias line can take it too.
+
+Three copies of the distribution's unit cell hang from one top unit on
+VBP. Two in series feed SENSE into 3.2 Mohm of res_high_po, the core
+resistor's own material, so SENSE follows I_REF x R_core, which is near
+PTAT and carries no resistor corner. The third pulls DET up, and an
+NMOS gated by SENSE pulls it down. Both sides scale with I_REF, so the
+trip does not move with VDD, and it sits at I_REF of 3.6 to 4.3 uA at
+every corner. Until the reference starts, four long PMOS devices in
+series and a 128 fF kick capacitor hold DET high, because their
+threshold lies 0.3 to 0.4 V above that of the sense device. DET reaches
+HOLD through two inverters. While HOLD is high a switch shorts the
+lower 1.3 Mohm of the sense resistor. Once released, the short opens,
+so SENSE stands 1.7 times higher, and a second switch opens the DET
+branch to save its current. The hold returns only when I_REF falls under about
+1 uA, 120 to 220 mV of VDD below the release. No separate supply
+detector is needed, because the reference reaches the trip current only
+at 0.97 to 1.24 V, where the static decode of TEST and CUR has long
+resolved (HOLD follows VDD from 0.5 to 0.7 V up on slow ramps).
+
+The table below gives the release on the 1 ms ramp, the return on a
+ramp back down and the release time after the end of a 1 us ramp, from
+transients of the start-up bench's circuit on the schematic with the
+extracted reference, run with signoff's corner headers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Release, VDD / I_REF
+     - Return, VDD / I_REF
+     - Release after a 1 us ramp (us)
+   * - tt
+     - 1.090 V / 3.76 uA
+     - 0.921 V / 0.45 uA
+     - 2.99
+   * - slow
+     - 1.234 V / 4.12 uA
+     - 1.110 V / 0.85 uA
+     - 4.81
+   * - fast
+     - 0.970 V / 3.65 uA
+     - 0.747 V / 0.21 uA
+     - 1.91
+   * - slow_hot
+     - 1.012 V / 4.24 uA
+     - 0.772 V / 0.21 uA
+     - 2.13
+   * - fast_cold
+     - 1.198 V / 3.61 uA
+     - 1.064 V / 0.56 uA
+     - 4.49
+
+The lowest running I_REF at the reset code is 7.2 uA (fast_cold), about
+1.7 to 2 times the trip. At code 0 at the slow corner I_REF is about
+5.7 uA (estimated from the trim law, not simulated), so the margin there
+is about 1.3. With 60 mV peak to peak of 100 kHz ripple on a 1 ms ramp,
+HOLD fell once at tt, slow and fast_cold. Once released the hold draws
+0.55 to 0.88 uA.
+
+The start-up bench prints ramp_peak, the largest LNA current from the
+start of the ramp to 50 us after its end against the programmed value,
+with the pad held at 0.9 V through 1 kohm. Before the hold the 1 ms ramp
+peaked at 4.30 times the programmed current at tt (9.20 mA), 2.78 at
+slow and 8.39 at fast_cold (12.74 mA), read from the bench's curve file.
+A 10 ms ramp at fast_cold with the pad held at 0.9 V through 1 kohm,
+run once outside CI in a deck of the start-up bench's circuit, peaked at
+13.06 mA with 291 us above 3 mA before the hold, and at 1.541 mA (1.014
+of its programmed 1.519 mA) with it, never above 3 mA.
+
+Four failures were met while the hold was designed.
+
+Early trip against a weak leaker
+   The first cut compared the sense current in 1.2 Mohm against a PMOS
+   leaker, which is weak at low VDD, so the hold released at 36 to 39%
+   of I_REF at tt on the 1 ms ramp (VDD 1.087 V). DET's pull-up now
+   comes from the reference itself.
+
+Too little margin cold
+   With 1.5 Mohm in the upper segment the release needed 4.7 to 6.5 uA
+   against 7.2 uA running at fast_cold. The segment is now 1.9 Mohm.
+
+Static current
+   With the DET branch always on, the hold drew 1.1 to 2.1 uA. The
+   switch that opens it once released brought that to 0.55 to 0.88 uA,
+   and moved the return from about half the trip current to under 1 uA.
+
+Floating node in a scratch run
+   A scratch copy that removed the old pad path but left its wire
+   capacitor had a floating node, so its operating point fell back to a
+   transient one with no reference current. The scratch copy now drops
+   the capacitor too.
+
+8.5 Noise and R_ISO
+-------------------
+
+With the window in place R_ISO no longer sets the step settling, so a
+larger R_ISO was tried for the noise stretch row. With 300 kohm in
+place of 100 kohm (tau 6 us with C_D) the noise bench at tt read
+2.75 nV/rtHz against 7.44 with 100 kohm, because the R_ISO and C_D pole
+moves from 80 kHz to 27 kHz and R_ISO's own noise falls as
+1/sqrt(R_ISO) past that pole. The same run gave settle_us 1.77 us,
+step_peak 1.065, startup and ramp_peak within their rows, but the
+function row read 2.40% at tt against 1.45% with 100 kohm, because a
+hold of 12 us ends before the follower's residual offset has decayed
+through the slower pole. That leaves too little of the 3% for the
+fast corner, where the function row already reads near 2%, and it was
+not run at the other corners. R_ISO therefore stays at 100 kohm and the
+noise row stays missed. What limits it is the follower's offset at the
+end of the window, which a larger R_ISO lets linger, not the start-up,
+which the window now drives too. These figures come from ``signoff sim
+signoff/espyn.toml BENCH --corner tt`` on the schematic with the
+extracted reference, in a copy of the tree with R_ISO changed.
+
+8.6 Bench time
+--------------
+
+Most benches spend their time on operating points of the whole
+circuit. From the kit's default start direct Newton fails and gmin
+stepping takes 500 to 800 iterations an operating point (about 0.55 s).
+Three changes cut the time without dropping a case, a corner or a
+sample. The figures below are run times of ``signoff sim
+signoff/espyn.toml BENCH --corner tt -j 1`` before and after, with the
+same figures to the last digit printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Bench
+     - Before (s)
+     - After (s)
+   * - KLU in place of Sparse, in every deck but the two noise decks
+     - lna, loop, trim, pad, dnl
+     - 71, 212, 96, 21, 7
+     - 44, 128, 77, 16, 5
+   * - save only the vectors a deck reads, where it keeps a plot a point
+     - lna
+     - 71
+     - 57 (before KLU)
+   * - the mismatch samples of ref_trimmed_mismatch take a bench of
+       their own (trimmed), which runs the production trim and one
+       operating point at the trimmed code, in place of the 32-code
+       sweep and the 14 LNA points
+     - trim, per sample run
+     - about 30
+     - about 5
+
+Two faster starts were tried and dropped. A DC sweep of the trim code
+gave the same figures in the same time, because ngspice's continuation
+from the last point fails on this circuit and every point falls back to
+gmin stepping. Starting values (.nodeset) for the reference core, the
+OTA and the loop let direct Newton converge in about 30 iterations at
+tt, fast and slow_hot (lna bench 18 s), but at slow and fast_cold every
+point failed first and the bench took 113 and 154 s, so no starting
+values are set.

@@ -257,9 +257,8 @@ the reason for none, and the run that covers each case.
        VDD = 0.93 V. The start-up rows judge the current only from the
        end of the ramp, so nothing holds it.
      - serious, no limit of the specification
-     - Not fixed. It is seen in the start-up plot of the datasheet and
-       listed there as not verified against any limit.
-     - startup bench curve (make plots), not gated
+     - Fixed later by the power-up hold (section 5, N3).
+     - startup bench, project row ramp_peak
    * - Y5
      - The noise bench swept 1 to 5 MHz in steps of a tenth of a decade,
        which ends at 3.98 MHz, so 5 MHz was never judged.
@@ -268,3 +267,144 @@ the reason for none, and the run that covers each case.
        falls with frequency over the band, so the worst point stays at
        1 MHz.
      - noise bench, stretch row noise
+
+5 Review of the signed-off circuit
+==================================
+
+The circuit that ended SIGNOFF PASS on both configurations was run
+between the rows, on the schematic, one bench at one corner at a time.
+The table gives each case with its fix and the row or run that covers
+it. N5 and N6 belong to the production margins and the drawn reference,
+which are not built yet, and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - WIDTH 0 to 15 at CUR 7 peaked at 1.73 times the settled LNA
+       current at tt (1.94 at fast_cold), WIDTH 1 to 15 at CUR 1 at
+       1.37 to 1.70. Width steps down dropped the LNA to 2.4 to 11% for
+       2 to 6 us, every width step took 4.5 to 17.5 us to come within
+       3%, and a wake-up from CUR 0 took 11.6 to 20.9 us. step_peak
+       read 1.08 only because the bench's one large width step came
+       with CUR 7 to 1.
+     - serious
+     - A settling window opens on every WIDTH and CUR edge and on the
+       release of the power-up hold. During it a class-AB follower of
+       VG, whose input is a gate, drives RF_BIAS with up to 48 uA, and
+       the LNA's new CAS lines turn on only after the window closes
+       (design notes, section 8.2).
+     - function bench with the fixed-current width steps and wake-ups
+       (step_peak, project rows settle_us and step_dip), loop bench
+       with the window held open (loop_pm)
+   * - N2
+     - In TEST = 10 the pad held at 1.8 V through 1 kohm took the LNA
+       from 2.16 to 61.9 mA for as long as the mode was held (tt, WIDTH
+       15, CUR 7). At 0 V the LNA fell by 80 to 91%, and a floating pad
+       left at 1.73 V gave +123% for 17 us. The 100 kohm in series
+       passed 6 to 11 uA, more than the OTA can source or sink.
+     - serious
+     - The series path is gone. A folded-cascode buffer, on only in
+       TEST = 10 and biased by the copy leg, reads RF_BIAS on a gate
+       and drives the pad (design notes, section 8.3).
+     - testmode bench (project rows test_shift and rf_bias_read_mv),
+       loop bench with TEST = 10 and 100 pF with 10 Mohm on the pad
+   * - N3
+     - A 1 ms ramp with the pad held at 0.9 V through 1 kohm put
+       9.32 mA through the LNA at tt and 12.8 mA at fast_cold near VDD
+       = 1.05 V, and a 10 ms ramp at fast_cold held it above 3 mA for
+       286 us. The mux PMOS conducted from the pad into VG before TEST
+       was decoded.
+     - serious
+     - The pad buffer of N2 removes the path, and espyn_hold keeps VG
+       at VSS until the reference carries most of its current (design
+       notes, section 8.4).
+     - startup bench (project row ramp_peak, both ramps, pad held at
+       0.9 V), a 10 ms ramp at fast_cold run once outside CI (design
+       notes, section 8.4)
+   * - N4
+     - With VDD 100 mV above the LNA's own supply, the LNA current moved
+       by -5.9% at WIDTH 0, CUR 1 and by -0.7% at WIDTH 15, CUR 7,
+       because the replica's cascode gates and the CAS drivers sat on
+       VDD.
+     - serious
+     - A VLNA pin for the replica's cascode gates, the CAS and CR
+       drivers and the drain reference VXREF (design notes, section
+       8.1).
+     - supply_split bench (project row supply_split, VLNA from VDD -
+       100 mV to VDD + 50 mV)
+   * - N5
+     - The trim yield is 90.05% at fast_cold on 2000 model dies and 39
+       of 42 on transistor dies. The trim tool gives a code from an
+       incomplete log, and the mismatch figures are quoted more
+       precisely than their 20 copies allow.
+     - serious
+     - Not built yet. It stands in signoff/pending.
+     - signoff/pending (review_n5)
+   * - N6
+     - In the drawn reference 15 of 17 tap pieces reach no rail, the
+       rings are tied on one side, and the metal over the trim gates
+       differs by group. DRC and LVS see none of it.
+     - serious
+     - Not built yet. It stands in signoff/pending.
+     - signoff/pending (review_n6)
+
+6 Review of the plan changes
+============================
+
+The changes to the plan for the code steps, the test modes, the
+power-up, the LNA supply and the VGA channel were reviewed by reading.
+The table gives each case and the row that covers it. P3 and the VGA
+part of P4 belong to the VGA channel, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A switch across R_ISO puts C_D on the OTA output. At WIDTH 0,
+       CUR 1 the margin falls to 53 deg at 3 kohm and to 16 to 21 deg
+       near a short.
+     - blocking
+     - No switch across R_ISO. A follower of VG, whose input is a gate,
+       drives RF_BIAS during the window, and R_ISO stays between VG and
+       RF_BIAS in every state.
+     - loop bench, third pass with the window held open at every code
+       (loop_pm)
+   * - P2
+     - A fixed 1 us window cannot move C_D with the OTA's 6 uA, so a
+       0.7 to 1.0 V wake-up takes 2.3 to 4.3 us and the rest settles
+       through R_ISO C_D.
+     - serious
+     - The follower slews up to 48 uA into C_D, the window stays open
+       until RF_BIAS has come within about 9 mV of VG for 0.7 us, ends
+       2 to 3 us after the edge at the latest, and the follower holds
+       on 1.4 us longer while the new CAS lines rise.
+     - function bench, WIDTH 0 to 15 at CUR 7 and CUR 0 to 7 at WIDTH
+       0 (settle_us, step_peak)
+   * - P3
+     - A sixth trim bit and the VGA channel raise the supply at maximum
+       codes to about 232 uA against 220 uA.
+     - serious
+     - Not built yet. It stands in signoff/pending.
+     - signoff/pending (review_p3)
+   * - P4
+     - With the pad at 0.9 V and the VGA channel on, the TEST = 11 path
+       would back-drive VGA_BIAS at power-up.
+     - serious
+     - One power-up hold for every bias line, and the pad buffer whose
+       input is a gate. HOLD is a plain logic output, ready for the VGA
+       channel.
+     - startup bench (ramp_peak) for the LNA line; the VGA line is
+       not built yet (signoff/pending, vga_channel)

@@ -1,22 +1,25 @@
 # Espyn
 
-Espyn is a trimmed bias generator for the inductively degenerated cascode LNA of a 2.4 GHz low-IF receiver, on SKY130 1.8 V devices. It runs from 1.62 to 1.98 V over -40 to 85 C. A constant-gm beta multiplier makes a 10 uA reference, trimmed once at 27 C by a 5-bit mirror. A 3-bit PMOS distribution mirror scales it by the current code and feeds a 1:50 replica of the LNA, whose input bank switches with the LNA's own width code. An OTA loop moves the replica gate until the replica sinks the programmed current, and that gate voltage reaches the LNA as RF_BIAS. The LNA current therefore holds I_LNA = 50 x 0.6 x CUR x I_REF (0.3 mA per current code) while the width changes over 16 codes. On a width step the replica's own cascodes switch at once, while the LNA's cascode lines turn off at once and turn on only after an RC delay that matches RF_BIAS's own time constant, so the LNA current never overshoots while RF_BIAS moves. A test mux routes a copy of the reference current, or RF_BIAS, to a tester pad.
+Espyn is a trimmed bias generator for the inductively degenerated cascode LNA of a 2.4 GHz low-IF receiver, on SKY130 1.8 V devices. It runs from 1.62 to 1.98 V over -40 to 85 C. A constant-gm beta multiplier makes a 10 uA reference, trimmed once at 27 C by a 5-bit mirror. A 3-bit PMOS distribution mirror scales it by the current code and feeds a 1:50 replica of the LNA, whose input bank switches with the LNA's own width code. An OTA loop moves the replica gate until the replica sinks the programmed current, and that gate voltage reaches the LNA as RF_BIAS. The LNA current therefore holds I_LNA = 50 x 0.6 x CUR x I_REF (0.3 mA per current code) while the width changes over 16 codes. Every WIDTH and CUR edge opens a settling window, in which a class-AB follower of VG drives RF_BIAS through the LNA's decoupling, and the LNA's new cascode lines turn on only after the window closes, so the LNA current neither overshoots nor drops out while RF_BIAS moves. A power-up hold keeps VG at VSS until the reference is live, and the replica's cascode gates hang from the LNA's own supply pin (VLNA). A test mux routes a copy of the reference current, or RF_BIAS through a buffer whose input is a gate, to a tester pad.
 
 ## 1 Block diagram
 
 ```
- TRIM[4:0]          CUR[2:0]                 WIDTH[3:0]
-     |                  |                         |
- +---v-----------+ IREF +v---------------+ IREP  +v-------------------+      +------------+
+ TRIM[4:0]          CUR[2:0]                 WIDTH[3:0]                          VLNA
+     |                  |                         |                                |
+ +---v-----------+ IREF +v---------------+ IREP  +v-------------------+      +-----v------+
  | espyn_ref     |----->| espyn_dist     |------>| espyn_replica      |  VG  | espyn_ota  |
- | beta mult.    |10 uA | PMOS legs      |  (X)  | 16-unit 1:50 bank  |<-----| SF shift,  |--R_ISO--> RF_BIAS
- | start-up      |      | 3-bit + copy   |       | CAS drivers        |--X-->| 5T OTA, Cc |
- | 5-bit trim    |      | + bias legs    |       +--------+-----------+      +-----+------+
- +---------------+      +------+---------+                |CAS[3:0] to LNA        |VG
-                               | ICOPY 10 uA                                     |
-                        +------v-------------------------------------------------v--+
-              TEST[1:0]>| espyn_mux: transmission gates and decode                    |---> PAD
-                        +------------------------------------------------------------+
+ | beta mult.    |10 uA | PMOS legs      |  (X)  | 16-unit 1:50 bank  |<-----| SF shift,  |--R_ISO--+--> RF_BIAS
+ | start-up      |      | 3-bit + copy   |       | CAS drivers, latch |--X-->| 5T OTA, Cc |         |
+ | 5-bit trim    |      | + bias legs    |       +--------+-----------+      +--^--+------+         |
+ +---------------+      +---+--+---------+           WIN  |CAS[3:0] to LNA  HOLD |  |VG              |
+                            |  | VBP        +--------------+----------+   +-----+--+----+ follower  |
+                            |  +----------->| espyn_settle: edges,    |<--| espyn_hold  | (window)  |
+                            |               | window, class-AB follower|-------------------------->+
+                            | ICOPY 10 uA   +-------------------------+   +-------------+
+                     +------v------------------------------------------------------------+
+           TEST[1:0]>| espyn_mux: decode, copy gate, pad buffer reading RF_BIAS on a gate |---> PAD
+                     +-------------------------------------------------------------------+
 ```
 
 ## 2 Ports
@@ -26,12 +29,13 @@ The top cell espyn_top (ip/espyn_top.spice) has the ports below. Codes are stati
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, shared with the LNA |
+| VLNA | supply | the LNA's own supply at its cascode gates, VDD - 100 mV to VDD + 50 mV, which feeds the replica's cascode gates, the CAS drivers and VXREF (a few uA) |
 | TRIM4..TRIM0 | in | reference trim code, 0 to 31 |
 | WIDTH3..WIDTH0 | in | LNA width, 1 + WIDTH units (1 to 16) |
 | CUR2..CUR0 | in | LNA current, CUR x 0.3 mA; 0 turns the LNA off |
-| TEST1..TEST0 | in | 00 and 11 pad isolated, 01 reference copy, 10 RF_BIAS |
+| TEST1..TEST0 | in | 00 and 11 pad isolated, 01 reference copy, 10 RF_BIAS through the pad buffer |
 | RF_BIAS | out | LNA gate bias, through the LNA's bias resistor |
-| CAS3..CAS0 | out | cascode gates of the LNA's switched units, VDD on, VSS off |
+| CAS3..CAS0 | out | cascode gates of the LNA's switched units, VLNA on, VSS off |
 | PAD | inout | tester pad |
 
 ## 3 Results
@@ -86,7 +90,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | Path | Contents |
 |---|---|
-| ip/ | one leaf cell a file (espyn_ref, espyn_dist, espyn_replica, espyn_ota, espyn_mux) and espyn_top.spice |
+| ip/ | one leaf cell a file (espyn_ref, espyn_dist, espyn_replica, espyn_ota, espyn_settle, espyn_hold, espyn_mux) and espyn_top.spice |
 | benches/ | ngspice decks, the LNA load (lna_core.spice), the metered top (espyn_bench.spice), and the trim, model and yield command benches with their decks |
 | espyn/ | the Python model (model.py), the production trim (trim.py), the block mismatch runs (sigmas.py) and the ngspice runner (spice.py) |
 | tools/ | plots.py, which makes the datasheet's plots from bench runs |
