@@ -23,28 +23,31 @@ current therefore holds its programmed value
 codes, so the receiver can trade noise against linearity for power.
 Because the reference is constant-gm, I_REF and the LNA current rise
 with temperature and the gm of an LNA unit stays nearly constant. A test
-mux routes a copy of the reference, or RF_BIAS, to a tester pad, where
-the production trim reads it.
+mux routes a copy of the reference, or RF_BIAS through a buffer whose
+input is a gate, to a tester pad, where the production trim reads it.
 
 2 Block diagram
 ===============
 
-The figure below shows the five leaf cells and their main signals.
+The figure below shows the seven leaf cells and their main signals.
 
 ::
 
-    TRIM[4:0]          CUR[2:0]                 WIDTH[3:0]
-        |                  |                         |
-    +---v-----------+ IREF +v---------------+ IREP  +v-------------------+      +------------+
-    | espyn_ref     |----->| espyn_dist     |------>| espyn_replica      |  VG  | espyn_ota  |
-    | beta mult.    |10 uA | PMOS legs      |  (X)  | 16-unit 1:50 bank  |<-----| SF shift,  |--R_ISO--> RF_BIAS
-    | start-up      |      | 3-bit + copy   |       | CAS drivers        |--X-->| 5T OTA, Cc |
-    | 5-bit trim    |      | + bias legs    |       +--------+-----------+      +-----+------+
-    +---------------+      +------+---------+                |CAS[3:0] to LNA        |VG
-                                  | ICOPY 10 uA                                     |
-                           +------v-------------------------------------------------v--+
-                 TEST[1:0]>| espyn_mux: transmission gates and decode                    |---> PAD
-                           +------------------------------------------------------------+
+     TRIM[4:0]          CUR[2:0]                 WIDTH[3:0]                          VLNA
+         |                  |                         |                                |
+     +---v-----------+ IREF +v---------------+ IREP  +v-------------------+      +-----v------+
+     | espyn_ref     |----->| espyn_dist     |------>| espyn_replica      |  VG  | espyn_ota  |
+     | beta mult.    |10 uA | PMOS legs      |  (X)  | 16-unit 1:50 bank  |<-----| SF shift,  |--R_ISO--+--> RF_BIAS
+     | start-up      |      | 3-bit + copy   |       | CAS drivers, latch |--X-->| 5T OTA, Cc |         |
+     | 5-bit trim    |      | + bias legs    |       +--------+-----------+      +--^--+------+         |
+     +---------------+      +---+--+---------+           WIN  |CAS[3:0] to LNA  HOLD |  |VG              |
+                                |  | VBP        +--------------+----------+   +-----+--+----+ follower  |
+                                |  +----------->| espyn_settle: edges,    |<--| espyn_hold  | (window)  |
+                                |               | window, class-AB follower|-------------------------->+
+                                | ICOPY 10 uA   +-------------------------+   +-------------+
+                         +------v------------------------------------------------------------+
+               TEST[1:0]>| espyn_mux: decode, copy gate, pad buffer reading RF_BIAS on a gate |---> PAD
+                         +-------------------------------------------------------------------+
 
 3 Pins
 ======
@@ -61,6 +64,11 @@ on the IP's own supply.
    * - VDD, VSS
      - supply
      - 1.62 to 1.98 V, shared with the LNA
+   * - VLNA
+     - supply
+     - the LNA's own supply at its cascode gates, VDD - 100 mV to
+       VDD + 50 mV. It feeds the replica's cascode gates, the CAS
+       drivers and VXREF (about 2 uA)
    * - TRIM4..TRIM0
      - in
      - reference trim code, 0 to 31, reset code 16
@@ -72,13 +80,14 @@ on the IP's own supply.
      - LNA current, CUR x 0.3 mA, 0 turns the LNA off
    * - TEST1..TEST0
      - in
-     - 00 and 11 pad isolated, 01 reference copy, 10 RF_BIAS
+     - 00 and 11 pad isolated, 01 reference copy, 10 RF_BIAS through
+       the pad buffer
    * - RF_BIAS
      - out
      - LNA gate bias, through the LNA's own bias resistor
    * - CAS3..CAS0
      - out
-     - cascode gates of the LNA's switched units, VDD on and VSS off
+     - cascode gates of the LNA's switched units, VLNA on and VSS off
    * - PAD
      - inout
      - tester pad
@@ -96,6 +105,8 @@ are the five of the specification.
      - Value
    * - Supply
      - 1.62 to 1.98 V
+   * - LNA supply (VLNA)
+     - VDD - 100 mV to VDD + 50 mV
    * - Temperature
      - -40 to 85 C
    * - Corners
@@ -528,11 +539,22 @@ of the specification.
   tt), so almost no die holds 3% at every code on silicon. The
   specification judges the LNA current at the corners without mismatch.
 * The trim yield is 90.05 to 99.95% over the corners, not 100%.
-* During a 1 ms supply ramp the LNA draws a pulse of about 9.4 mA for
-  about 30 us near VDD = 0.93 V (tt). No row of the specification covers
-  the current during the ramp, and the pulse was not reduced.
-* Only espyn_ref is drawn. The distribution, replica, OTA and mux are
-  judged as schematic with estimated wire loads.
+* Only espyn_ref is drawn. The distribution, replica, OTA, settling
+  window, power-up hold and mux are judged as schematic with estimated
+  wire loads.
+* In the pad buffer's turn-off at fast its fold nodes overshoot to
+  2.05 V for 0.28 us in all, and the copy-select node of the TEST
+  decode charges to 2.34 V after a 01 to 10 edge (as it did before the
+  buffer). Neither was mended.
+* The power-up hold releases at I_REF of 3.6 to 4.3 uA. At trim code 0
+  at the slow corner the running I_REF, about 5.7 uA, is estimated from
+  the trim law and was not simulated, so the hold's margin there (about
+  1.3) is not verified.
+* The noise stretch row was met at tt (2.75 nV/rtHz) with R_ISO at
+  300 kohm, which cost the function row a third of its margin at tt.
+  R_ISO stays at 100 kohm (design notes, section 8.5).
+* Power-up with the pad floating was not run on this circuit. The
+  start-up bench holds the pad at 0.9 V through 1 kohm.
 * No row holds the model's noise figure, which lies within 10% of the
   noise bench at every corner.
 * The mismatch rows and the yield's block sigmas are drawn at tt, or

@@ -14,10 +14,7 @@ CASE = Path(__file__).resolve().parent / "cases" / "psrr_case.spice"
 
 
 def ripple_block():
-    lines = PSRR.read_text().splitlines()
-    start = next(i for i, line in enumerate(lines) if line.strip() == "* ripple figures")
-    end = next(i for i, line in enumerate(lines) if line.strip() == "* end of ripple figures")
-    return "\n".join(lines[start:end + 1])
+    return spice_case.lift_block(PSRR, "* ripple figures", "* end of ripple figures")
 
 
 def run_case(tmp_path, first, second, ilnadc="1e-3"):

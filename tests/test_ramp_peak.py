@@ -13,10 +13,7 @@ CASE = Path(__file__).resolve().parent / "cases" / "ramp_peak_case.spice"
 
 
 def peak_block():
-    lines = STARTUP.read_text().splitlines()
-    start = next(i for i, line in enumerate(lines) if line.strip() == "* ramp peak")
-    end = next(i for i, line in enumerate(lines) if line.strip().startswith('echo "ramp_peak ='))
-    return "\n".join(lines[start:end + 1])
+    return spice_case.lift_block(STARTUP, "* ramp peak", 'echo "ramp_peak =')
 
 
 def run_case(tmp_path, first="3.0m", second="2.5m", iprog="2.0m", sign="", tstop="100u"):

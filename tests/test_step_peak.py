@@ -13,10 +13,7 @@ CASE = Path(__file__).resolve().parent / "cases" / "step_peak_case.spice"
 
 
 def peak_block():
-    lines = FUNCTION.read_text().splitlines()
-    start = next(i for i, line in enumerate(lines) if line.strip() == "* step peaks")
-    end = next(i for i, line in enumerate(lines) if line.strip().startswith('echo "step_peak ='))
-    return "\n".join(lines[start:end + 1])
+    return spice_case.lift_block(FUNCTION, "* step peaks", 'echo "step_peak =')
 
 
 def run_case(tmp_path, first, second, iref):

@@ -16,10 +16,7 @@ LARGE = "0.99m 1.002m 1m 1.004m"
 
 
 def split_block():
-    lines = BENCH.read_text().splitlines()
-    start = next(i for i, line in enumerate(lines) if line.strip() == "* split error")
-    end = next(i for i, line in enumerate(lines) if line.strip() == "* end of split error")
-    return "\n".join(lines[start:end + 1])
+    return spice_case.lift_block(BENCH, "* split error", "* end of split error")
 
 
 def run_case(tmp_path, first, second):
