@@ -55,6 +55,10 @@ RTEST0    TEST0S  TEST0   1k
 * ----------------------------------------------------------------------
 XBENCH    VDD 0 VLNA TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 WIDTH3 WIDTH2 WIDTH1 WIDTH0
 +         CUR2 CUR1 CUR0 TEST1 TEST0 RF_BIAS CAS3 CAS2 CAS1 CAS0 PAD X X espyn_bench
+* In DC no code edge exists, so WIN is low. This tie holds it there,
+* because with the window's timers free gmin and source stepping can
+* find no operating point and fall back to a transient one.
+RWINTIE   xbench.win 0 1
 XLNA      VLNA    0       RF_BIAS CAS3 CAS2 CAS1 CAS0 lna_core
 RPAD      PAD     0       10meg
 

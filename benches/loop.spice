@@ -67,6 +67,10 @@ CPAD      PAD     0       100p
 * 1 Tohm otherwise.
 VWIN      WINSRC  0       {vdd}
 RWIN      WINSRC  xbench.win 1e12
+* In DC no code edge exists, so WIN is low, and the first two passes tie
+* it there, because with the window's timers free gmin and source
+* stepping can find no operating point and fall back to a transient one.
+RWINTIE   xbench.win 0 1
 
 * ----------------------------------------------------------------------
 * Tian probe
@@ -106,6 +110,7 @@ foreach pass 0 2 4
   end
   if $pass = 4
     set test = 0_window
+    alter rwintie = 1e12
     alter rwin = 1
     op
     if v(xbench.xsettle.sw) < 0.5*$supply
