@@ -1587,3 +1587,17 @@ OTA and the loop let direct Newton converge in about 30 iterations at
 tt, fast and slow_hot (lna bench 18 s), but at slow and fast_cold every
 point failed first and the bench took 113 and 154 s, so no starting
 values are set.
+
+8.7 Operating points with the window
+------------------------------------
+
+In the clean-clone CI run the dnl bench's mismatch sample 14 at fast
+found no operating point at CUR 3 to 5: gmin and source stepping
+failed and the transient fallback left RF_BIAS 0.1 to 0.46 mV off VG.
+The same sample with espyn_settle replaced by a stub converged, so the
+window's free timers defeat the solver's stepping. In DC no code edge
+exists and WIN is low, so every operating-point bench now ties WIN to
+VSS through 1 ohm, and the loop bench lifts the tie for its pass with
+the window open. On that sample the tie gave dnl 0.00926 LSB, the figure
+of the stub. The full run with the tie was not completed in this
+session.
