@@ -125,7 +125,10 @@ are the five of the specification.
 5 Electrical characteristics
 ============================
 
-The table below gives every row of the specification with its limit and
+The figures of this section are those of the circuit before the settling
+window, the pad buffer, the power-up hold and the VLNA pin. No full
+signoff run of the current circuit has finished (design notes, section
+8.7). The table below gives every row of the specification with its limit and
 the worst, typical (tt) and best figure over the five corners. The
 figures come from ``signoff run --release`` on both configurations, run
 on a clean clone of commit 86bb186 (23 December 2026), which gave

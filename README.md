@@ -40,7 +40,7 @@ The top cell espyn_top (ip/espyn_top.spice) has the ports below. Codes are stati
 
 ## 3 Results
 
-The table below follows section 5 (Electrical characteristics) of the Espyn datasheet, with the same figures. They come from `signoff run --release` on both configurations, run on a clean clone of commit 86bb186 (23 December 2026), which gave SIGNOFF PASS on both. The commits after it change documents, the layout picture's caption and the shared Python helpers of the command benches, and the trim, model and yield benches printed the same figures at tt after that change. The reference espyn_ref is drawn, and every bench simulates its extraction (capacitance only). The other four cells are schematic, with junction areas and estimated wire loads. In the source column, "extracted" means the drawn reference alone in signoff/espyn_ref.toml, "schematic" the whole circuit with the extracted reference, and "model" the Python model. The worst figure names its corner, and where a bench runs several cases at a corner (supply ends, ramps, codes) the worst case is taken. Project rows are marked (P) and stretch rows, which gate nothing, (S).
+The table below is not yet from the current circuit. It gives the figures of the circuit before the settling window, the pad buffer, the power-up hold and the VLNA pin, and no full signoff run of the current circuit has finished (design notes, section 8.7). The project rows added with those parts (settle_us, step_dip, ramp_peak, supply_split, test_shift, rf_bias_read_mv and the supply-ripple rows) have per-corner figures in the design notes, section 8. The table follows section 5 (Electrical characteristics) of the Espyn datasheet, with the same figures. They come from `signoff run --release` on both configurations, run on a clean clone of commit 86bb186 (23 December 2026), which gave SIGNOFF PASS on both. The commits after it change documents, the layout picture's caption and the shared Python helpers of the command benches, and the trim, model and yield benches printed the same figures at tt after that change. The reference espyn_ref is drawn, and every bench simulates its extraction (capacitance only). The other four cells are schematic, with junction areas and estimated wire loads. In the source column, "extracted" means the drawn reference alone in signoff/espyn_ref.toml, "schematic" the whole circuit with the extracted reference, and "model" the Python model. The worst figure names its corner, and where a bench runs several cases at a corner (supply ends, ramps, codes) the worst case is taken. Project rows are marked (P) and stretch rows, which gate nothing, (S).
 
 | Row | Limit | Worst | Typical (tt) | Best | Unit | Source |
 |---|---|---|---|---|---|---|
