@@ -1343,7 +1343,7 @@ to CUR 0, within 3% of the programmed value before it), and step_dip,
 the lowest LNA current in a hold against the smaller programmed value.
 The loop bench runs a third pass over every width and current code
 with WIN forced high, so the follower is on while the margin is read.
-Every figure is in the README's results table from the last full run.
+The figures at tt are in section 8.5 and the design review; no full run of these rows has finished (section 8.7).
 
 Failures met while the window was designed:
 
