@@ -1341,9 +1341,12 @@ at WIDTH 0. It prints settle_us, the longest time from a code edge
 until the LNA current stays within 3% of its final value (for a step
 to CUR 0, within 3% of the programmed value before it), and step_dip,
 the lowest LNA current in a hold against the smaller programmed value.
-The loop bench runs a third pass over every width and current code
+The loop bench runs a third pass over every width code at CUR 1 and 7
 with WIN forced high, so the follower is on while the margin is read.
-The figures at tt are in section 8.5 and the design review; no full run of these rows has finished (section 8.7).
+At tt the function bench gave settle_us 1.7 us, step_peak 1.08 and a
+function error of 1.45%, and the loop bench 74.2 deg with the window
+open (WIDTH 0, CUR 1). No full run of these rows at every corner has
+finished (section 8.7).
 
 Failures met while the window was designed:
 
