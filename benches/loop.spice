@@ -71,6 +71,11 @@ RWIN      WINSRC  xbench.win 1e12
 * it there, because with the window's timers free gmin and source
 * stepping can find no operating point and fall back to a transient one.
 RWINTIE   xbench.win 0 1
+* In DC the hold-over has also run out, so its timer sits at VDD. This
+* tie holds it there, which keeps the follower off through gmin stepping
+* and cuts an operating point's iterations by about 2.5 (design notes,
+* section 8.6).
+RTLTIE    xbench.xsettle.rtail VDD 1
 
 * ----------------------------------------------------------------------
 * Tian probe
@@ -111,6 +116,7 @@ foreach pass 0 2 4
   if $pass = 4
     set test = 0_window
     alter rwintie = 1e12
+    alter rtltie = 1e12
     alter rwin = 1
     op
     if v(xbench.xsettle.sw) < 0.5*$supply

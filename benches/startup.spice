@@ -44,6 +44,18 @@ XB        VDD 0 VLNA TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 WIDTH3 WIDTH2 WIDTH1 WIDTH0
 + CUR2 CUR1 CUR0 TEST1 TEST0 RF_BIAS CAS3 CAS2 CAS1 CAS0 PAD X X espyn_bench
 XLNA      VLNA    0       RF_BIAS CAS3 CAS2 CAS1 CAS0 lna_core
 
+* The operating point only gives the programmed current. In DC no code
+* edge exists, so WIN is low, and RWINTIE ties it there for the operating
+* point, because with the window's timers free gmin and source stepping
+* can find no operating point, and the transient one that ngspice falls
+* back to can hold the reference at zero. The ramp lifts both ties.
+RWINTIE   xb.win  0       1
+* In DC the hold-over has also run out, so its timer sits at VDD. This
+* tie holds it there, which keeps the follower off through gmin stepping
+* and cuts an operating point's iterations by about 2.5 (design notes,
+* section 8.6).
+RTLTIE    xb.xsettle.rtail VDD 1
+
 .control
 save i(vlna) i(v.xb.vivlna) i(v.xb.viref) v(pvdd) v(pramp) v(vdd)
 
@@ -69,7 +81,9 @@ end
 let iprog = 50 * 0.6 * 7 * iref_op
 set iprog = $&iprog
 
-* ramp from every node at zero
+* ramp from every node at zero, with WIN free
+alter rwintie = 1e12
+alter rtltie = 1e12
 * The largest step grows with the ramp (220 ns for 1 ms), because a
 * 20 ns step over the whole slow ramp cost most of the bench's time.
 tran 20n $tstop 0 $tmax uic

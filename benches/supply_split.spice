@@ -59,6 +59,11 @@ XBENCH    VDD 0 VLNA TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 WIDTH3 WIDTH2 WIDTH1 WIDTH0
 * because with the window's timers free gmin and source stepping can
 * find no operating point and fall back to a transient one.
 RWINTIE   xbench.win 0 1
+* In DC the hold-over has also run out, so its timer sits at VDD. This
+* tie holds it there, which keeps the follower off through gmin stepping
+* and cuts an operating point's iterations by about 2.5 (design notes,
+* section 8.6).
+RTLTIE    xbench.xsettle.rtail VDD 1
 XLNA      VLNA    0       RF_BIAS CAS3 CAS2 CAS1 CAS0 lna_core
 RPAD      PAD     0       10meg
 

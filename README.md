@@ -42,6 +42,7 @@ The top cell espyn_top (ip/espyn_top.spice) has the ports below. Codes are stati
 
 The table below is not yet from the current circuit. It gives the figures of the circuit before the settling window, the pad buffer, the power-up hold and the VLNA pin, and no full signoff run of the current circuit has finished (design notes, section 8.7). The project rows added with those parts (settle_us, step_dip, ramp_peak, supply_split, test_shift, rf_bias_read_mv and the supply-ripple rows) have per-corner figures in the design notes, section 8. The table follows section 5 (Electrical characteristics) of the Espyn datasheet, with the same figures. They come from `signoff run --release` on both configurations, run on a clean clone of commit 86bb186 (23 December 2026), which gave SIGNOFF PASS on both. The commits after it change documents, the layout picture's caption and the shared Python helpers of the command benches, and the trim, model and yield benches printed the same figures at tt after that change. The reference espyn_ref is drawn, and every bench simulates its extraction (capacitance only). The other four cells are schematic, with junction areas and estimated wire loads. In the source column, "extracted" means the drawn reference alone in signoff/espyn_ref.toml, "schematic" the whole circuit with the extracted reference, and "model" the Python model. The worst figure names its corner, and where a bench runs several cases at a corner (supply ends, ramps, codes) the worst case is taken. Project rows are marked (P) and stretch rows, which gate nothing, (S).
 
+<!-- results table -->
 | Row | Limit | Worst | Typical (tt) | Best | Unit | Source |
 |---|---|---|---|---|---|---|
 | Reference after trim, 27 C, 1.62 and 1.98 V [ref_trimmed] | 9.8 to 10.2 | 9.906 (fast) | 10.02 to 10.04 | 9.985 | uA | extracted |
@@ -71,6 +72,7 @@ The table below is not yet from the current circuit. It gives the figures of the
 | Model against transistors, LNA current [model] | at most 1 | 0.0656 (fast_cold) | 0.0452 | 0.0419 | % | model |
 | LNA unit gm, -40 to 85 C against 27 C [gm_temp] (S) | at most 10 | 5.062 (slow) | 4.112 | 1.957 | % | schematic |
 | RF_BIAS noise at the LNA gate, 1 to 5 MHz [noise] (S) | at most 5 | 10.94 (slow_hot) | 7.492 | 5.955 | nV/rtHz | schematic |
+<!-- end of results table -->
 
 The replica's mismatch spreads the LNA current far more than the 3% that the specification holds at the corners without mismatch, because one replica finger carries the mismatch that the LNA unit averages over 50 (design notes, section 6.3). The noise stretch row misses at every corner, from the single replica finger's flicker noise at WIDTH 0. The trim yield is limited by the core current's mismatch at the corners where the resistor is far from typical (design notes, section 7.3).
 
