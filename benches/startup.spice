@@ -99,8 +99,11 @@ echo "final_error_pct = $&final"
 
 * ramp peak
 * Largest LNA current from the start of the ramp to the 50 us point,
-* against the programmed value. A peak under half of it means no LNA
-* current or a sign error, and the run must fail then, not pass.
+* against the programmed value. A current of the programmed size but
+* the wrong sign is a metering error, and the run stops. An LNA that
+* never reaches half the programmed value is a failed start-up, which
+* startup_final fails; the peak is still printed, so that row fails as
+* a figure and not as a run with no figures.
 let tlast = time[length(time) - 1]
 if tlast < $tsettle
   echo "startup: transient stopped at $&tlast s, no ramp peak"
@@ -112,10 +115,15 @@ if programmed <= 0
   quit 1
 end
 meas tran i_peak max ilna from=0 to=$tsettle
+let ilna_size = abs(ilna)
+meas tran i_size max ilna_size from=0 to=$tsettle
 let peak = i_peak / programmed
-if peak < 0.5
-  echo "startup: LNA peak $&i_peak A is under half the programmed $&programmed A"
+if peak < 0.5 and i_size >= 0.5 * programmed
+  echo "startup: the LNA current reaches $&i_size A only with the wrong sign, against the programmed $&programmed A"
   quit 1
+end
+if peak < 0.5
+  echo "startup: the LNA peak $&i_peak A stays under half the programmed $&programmed A, so the circuit did not start"
 end
 echo "ramp_peak = $&peak"
 

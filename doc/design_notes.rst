@@ -1591,6 +1591,25 @@ tt, fast and slow_hot (lna bench 18 s), but at slow and fast_cold every
 point failed first and the bench took 113 and 154 s, so no starting
 values are set.
 
+With the settling window in place the lna bench took 282 s at tt
+(``signoff sim`` with ``-j 1``), and the clean-clone CI run of
+7aaf605 spent about 4.1 hours of run time in its benches, read from the
+run folders' file times with eight runs at once. A run of 9 operating
+points of the lna deck at tt took 15800 Newton iterations, and 5900 with
+espyn_settle replaced by a stub. Replacing in turn each of the three
+timer sources with a resistor found the cause: the hold-over timer
+(RTAIL). Its capacitor sits at VDD in DC, held there only by its 0.2 uA
+PMOS source, and through gmin stepping the node starts low, which turns
+the follower on against the OTA loop until gmin is small. A 1 ohm tie
+of RTAIL to VDD in the operating-point benches (RTLTIE, beside the WIN
+tie) gave 6330 iterations and the same figures to the last digit
+printed, and the lna bench took 90 s at tt. Ties of RMIN, RMAX, BM, BON
+or CA and CB as well took off 3 to 13% more and were not kept. A keeper
+PMOS on each timer, which would have been a change to the cell, left
+the count at 16900 and was dropped. A test checks that each tie names
+a node that the cell has, because ngspice makes a new node for any
+name it is given.
+
 8.7 Operating points with the window
 ------------------------------------
 
@@ -1602,5 +1621,11 @@ window's free timers defeat the solver's stepping. In DC no code edge
 exists and WIN is low, so every operating-point bench now ties WIN to
 VSS through 1 ohm, and the loop bench lifts the tie for its pass with
 the window open. On that sample the tie gave dnl 0.00926 LSB, the figure
-of the stub. The full run with the tie was not completed in this
-session.
+of the stub. The next clean-clone run (7aaf605) then failed the
+start-up bench at fast_cold with the 1 us ramp: its operating point,
+which only gives the programmed current, fell back to a transient one
+with no reference current, and the bench stopped as it must. The
+start-up bench now ties WIN and RTAIL for that operating point and
+lifts both ties before its ramp, which starts from every node at zero.
+At fast_cold it then gave startup_final 1.35% and ramp_peak 1.124 on
+the 1 us ramp.
