@@ -114,7 +114,9 @@ foreach pass 0 2 4
     set codes = ( 1 7 )
   end
   if $pass = 4
-    set test = 0_window
+    * a word, because ngspice reads a label that starts with a digit as
+    * that number, and this pass would write over the first pass's file
+    set test = window
     alter rwintie = 1e12
     alter rtltie = 1e12
     alter rwin = 1

@@ -38,6 +38,21 @@ def test_printed_row_gives_its_span():
     assert best == "-"
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_corner_stands_for_its_worst_sample(order):
+    vals = [("tt", 0.002), ("tt", 0.019), ("slow", 0.024), ("slow", 0.001), ("fast", 0.016)][::order]
+    worst, typical, best = tables.summary({"max": 0.25}, vals)
+    assert worst == "0.024 (slow)"
+    assert typical == "0.019"
+    assert best == "0.016"
+
+
+def test_sigma_row_reads_its_corner_before_the_comma(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text('row,where,value\nmismatch_w0_c1,"tt, sigma of 20 samples",31.3\n')
+    assert tables.read_values(path) == {"mismatch_w0_c1": [("tt", 31.3)]}
+
+
 def test_garbled_value_fails(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value\nlna_bias,tt,n/a\n")

@@ -279,16 +279,20 @@ def plot_trim(run):
 # Loop gain at the lowest margin
 # ----------------------------------------------------------------------
 def plot_loop(run):
+    # the three passes: TEST = 00, TEST = 10, and TEST = 00 with the
+    # settling window held open
+    passes = {"0": "TEST 00", "2": "TEST 10", "window": "TEST 00, window open"}
     worst = None
     for corner in run.corners:
-        for test in (0, 2):
-            path = run.folder("loop", corner) / f"loop_test{test}.dat"
+        for label in passes:
+            path = run.folder("loop", corner) / f"loop_test{label}.dat"
             meta, data = read_table(path, ["frequency", "magnitude", "phase"], 50)
+            if meta.get("test") != label:
+                raise PlotError(f"{path}: labelled test {meta.get('test')!r}, not {label!r}")
             margin = meta_number(meta, "margin", path)
             if worst is None or margin < worst[1]:
-                worst = (corner, margin, meta, data, path)
-    corner, margin, meta, data, path = worst
-    test = int(meta_number(meta, "test", path))
+                worst = (corner, margin, meta, data, path, label)
+    corner, margin, meta, data, path, label = worst
     width = int(meta_number(meta, "width", path))
     current = int(meta_number(meta, "current", path))
 
@@ -317,7 +321,7 @@ def plot_loop(run):
             axes.axvline(unity, color="0.3", linestyle=":", linewidth=0.9)
     bottom.annotate(f"phase margin {margin:.1f} deg", xy=(unity, -180 + margin),
                     xytext=(10, 10), textcoords="offset points", fontsize=8)
-    top.set_title(f"Replica loop at TEST {test:02b}, WIDTH {width}, CUR {current} "
+    top.set_title(f"Replica loop at {passes[label]}, WIDTH {width}, CUR {current} "
                   f"(lowest margin), {corner}")
     return save(figure, "espyn_loop.png", run.caption(f"Corner {corner}"))
 

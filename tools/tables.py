@@ -101,7 +101,10 @@ def read_values(path):
                 value = float(r["value"])
             except (TypeError, ValueError):
                 raise SystemExit(f"tables: {path}: row {r.get('row')} has no number: {r.get('value')!r}")
-            rows.setdefault(r["row"], []).append((r["where"].split()[0], value))
+            words = r["where"].replace(",", " ").split()
+            if not words:
+                raise SystemExit(f"tables: {path}: row {r['row']} has no corner")
+            rows.setdefault(r["row"], []).append((words[0], value))
     if not rows:
         raise SystemExit(f"tables: {path} has no values")
     return rows
@@ -119,28 +122,40 @@ def limit_text(spec):
 
 
 def summary(spec, vals):
-    """Worst, typical and best text of one row over its corners."""
+    """Worst, typical and best text of one row over its corners.
+
+    Where a bench runs several cases or samples at a corner, the corner
+    stands for its worst case. The worst and best columns are the worst
+    and best of these corner figures, and the typical column is that of
+    tt. A row with no limit gives the span of all its values instead.
+    """
     lo, hi = spec.get("min"), spec.get("max")
     if hi is not None and lo is None:
-        worst, best = max(vals, key=lambda v: v[1]), min(vals, key=lambda v: v[1])
+        badness = lambda v: v
     elif lo is not None and hi is None:
-        worst, best = min(vals, key=lambda v: v[1]), max(vals, key=lambda v: v[1])
+        badness = lambda v: -v
     elif lo is not None:
-        mid = (lo + hi) / 2
-        worst = max(vals, key=lambda v: abs(v[1] - mid))
-        best = min(vals, key=lambda v: abs(v[1] - mid))
+        badness = lambda v: abs(v - (lo + hi) / 2)
     else:
-        worst = best = None
-    tt = [v for c, v in vals if c == "tt"]
-    if not tt:
-        typical = "-"
-    elif min(tt) == max(tt):
-        typical = fmt(tt[0])
-    else:
-        typical = f"{fmt(min(tt))} to {fmt(max(tt))}"
-    corners = {c for c, _ in vals}
-    if worst is None:
-        return f"{fmt(min(v for _, v in vals))} to {fmt(max(v for _, v in vals))}", typical, "-"
+        badness = None
+    if badness is None:
+        tt = [v for c, v in vals if c == "tt"]
+        if not tt:
+            typical = "-"
+        elif min(tt) == max(tt):
+            typical = fmt(tt[0])
+        else:
+            typical = f"{fmt(min(tt))} to {fmt(max(tt))}"
+        low, high = min(v for _, v in vals), max(v for _, v in vals)
+        span = fmt(low) if low == high else f"{fmt(low)} to {fmt(high)}"
+        return span, typical, "-"
+    corners = {}
+    for corner, value in vals:
+        if corner not in corners or badness(value) > badness(corners[corner]):
+            corners[corner] = value
+    worst = max(corners.items(), key=lambda item: badness(item[1]))
+    best = min(corners.items(), key=lambda item: badness(item[1]))
+    typical = fmt(corners["tt"]) if "tt" in corners else "-"
     if len(corners) > 1:
         return f"{fmt(worst[1])} ({worst[0]})", typical, fmt(best[1])
     return fmt(worst[1]), typical, "-"
