@@ -125,27 +125,28 @@ are the five of the specification.
 5 Electrical characteristics
 ============================
 
-The figures of this section are those of the circuit before the settling
-window, the pad buffer, the power-up hold and the VLNA pin. No full
-signoff run of the current circuit has finished (design notes, section
-8.7). The table below gives every row of the specification with its limit and
-the worst, typical (tt) and best figure over the five corners. The
-figures come from ``signoff run --release`` on both configurations, run
-on a clean clone of commit 86bb186 (23 December 2026), which gave
-SIGNOFF PASS on both. The reference espyn_ref is drawn and every
-bench simulates its extraction (capacitance only). The other four cells
-are schematic with junction areas and estimated wire loads. The source
-column says "extracted" for the drawn reference alone
-(signoff/espyn_ref.toml), "schematic" for the whole circuit with the
-extracted reference, and "model" for the Python model. Where a bench
-runs several cases at a corner (supply ends, ramps, codes), the worst
-case of the corner is taken, and the worst column names its corner.
-Project rows are marked with a P, and stretch rows, which gate nothing,
-with an S. The untrimmed reference (code 16, 27 C) and the trim yield
-stand beside the trimmed rows, and the mismatch rows beside the rows
-that they bear on. The mismatch rows draw 20 fixed-seed samples at tt,
-and the four LNA sigmas below lna_bias are those of the signed LNA
-current error. Each description ends with its row's name.
+The table below gives every row of the specification with its limit and
+the worst, typical (tt) and best figure over the five corners. It is
+written by tools/tables.py from the values of one CI run: ``.ci/run``
+on a clean clone of commit 414a3ea (23 December 2026), whose
+``signoff run`` gave SIGNOFF PASS on both configurations. The commits
+after it change the loop bench's label of its open-window pass, which
+its figures do not depend on, the table generator and documents. The
+reference espyn_ref is drawn and every bench simulates its extraction
+(capacitance only). The other six cells are schematic with junction
+areas and estimated wire loads. The source column says "extracted" for
+the drawn reference alone (signoff/espyn_ref.toml), "schematic" for the
+whole circuit with the extracted reference, and "model" for the Python
+model. Where a bench runs several cases or mismatch samples at a
+corner (supply ends, ramps, codes, samples), the corner stands for its
+worst one, and the worst column names the corner. A printed row with
+no limit gives the span of all its values. Project rows are marked with
+a P, and stretch rows, which gate nothing, with an S. The locked rows
+of the specification come first, then the project and stretch rows in
+the order of signoff/espyn.toml. The mismatch rows draw 20 fixed-seed
+samples at tt (dnl at every corner), and the four LNA sigmas are those
+of the signed LNA current error. Each description ends with its row's
+name.
 
 .. results table
 
@@ -163,44 +164,16 @@ current error. Each description ends with its row's name.
    * - Reference after trim, 27 C, 1.62 and 1.98 V [ref_trimmed]
      - 9.8 to 10.2
      - 9.906 (fast)
-     - 10.02 to 10.04
-     - 9.985
+     - 10.04
+     - 10.04
      - uA
      - extracted
    * - Reference after trim, whole circuit [ref_trimmed]
      - 9.8 to 10.2
      - 9.906 (fast)
-     - 10.02 to 10.04
-     - 9.985
+     - 10.04
+     - 10.04
      - uA
-     - schematic
-   * - Reference before trim, code 16, 27 C [ref_untrimmed] (S)
-     - printed
-     - 8.749 to 12.21
-     - 10.17
-     - -
-     - uA
-     - schematic
-   * - Reference after trim, 20 mismatch samples [ref_trimmed_mismatch] (P)
-     - 9.8 to 10.2
-     - 9.873 (tt)
-     - 9.873 to 10.10
-     - 9.998
-     - uA
-     - schematic
-   * - Trim yield, 2000 model dies [trim_yield] (S)
-     - printed
-     - 90.05 (fast_cold)
-     - 99.95
-     - 99.95
-     - %
-     - model
-   * - Largest trim step, 27 C [trim_step]
-     - at most 2
-     - 1.845 (slow_hot)
-     - 1.842
-     - 1.838
-     - %
      - schematic
    * - LNA current against programmed, all codes [lna_bias]
      - at most 3
@@ -209,46 +182,53 @@ current error. Each description ends with its row's name.
      - 1.053
      - %
      - schematic
-   * - LNA current sigma at WIDTH 0, CUR 1, 20 samples [mismatch_w0_c1] (S)
-     - printed
-     - 26.75
-     - 26.75
-     - -
+   * - Distribution DNL, 20 mismatch samples [dnl]
+     - at most 0.25
+     - 0.02487 (slow)
+     - 0.01931
+     - 0.0163
+     - LSB
+     - schematic
+   * - Loop phase margin, all codes and TEST modes, window shut and open [loop_pm]
+     - at least 55
+     - 69.99 (slow_hot)
+     - 74.21
+     - 78.1
+     - deg
+     - schematic
+   * - LNA current 50 us after the ramp, 1 us and 1 ms [startup]
+     - at most 1
+     - 0.001104 (fast_cold)
+     - 0.0009258
+     - 0.0002392
      - %
      - schematic
-   * - LNA current sigma at WIDTH 0, CUR 7, 20 samples [mismatch_w0_c7] (S)
-     - printed
-     - 12.81
-     - 12.81
-     - -
+   * - Pad current against the reference [pad]
+     - at most 1.5
+     - 0.1398 (slow)
+     - 0.01695
+     - 0.006361
      - %
      - schematic
-   * - LNA current sigma at WIDTH 15, CUR 1, 20 samples [mismatch_w15_c1] (S)
-     - printed
-     - 6.688
-     - 6.688
+   * - Supply current without the LNA, maximum codes [supply]
+     - at most 220
+     - 112.9
+     - 112.9
      - -
-     - %
+     - uA
      - schematic
-   * - LNA current sigma at WIDTH 15, CUR 7, 20 samples [mismatch_w15_c7] (S)
-     - printed
-     - 5.288
-     - 5.288
-     - -
-     - %
-     - schematic
-   * - Replica finger against LNA unit over 50 [finger_error] (P)
-     - at most 0.5
-     - 0.139 (fast)
-     - 0.0175
-     - 0.0095
+   * - Largest trim step, 27 C [trim_step]
+     - at most 2
+     - 1.845 (slow_hot)
+     - 1.842
+     - 1.838
      - %
      - schematic
    * - LNA current at CUR 0 [lna_off]
      - at most 3
-     - 0.033 (fast)
-     - 0.0039
-     - 0.0031
+     - 0.03302 (fast)
+     - 0.003859
+     - 0.003055
      - uA
      - schematic
    * - LNA current after trim against 0.3 mA per code [lna_range]
@@ -258,79 +238,23 @@ current error. Each description ends with its row's name.
      - -
      - %
      - schematic
-   * - Distribution DNL, 20 mismatch samples [dnl]
-     - at most 0.25
-     - 0.0249 (slow)
-     - 0.0193
-     - 0.0163
-     - LSB
-     - schematic
-   * - Loop phase margin, all codes and TEST modes [loop_pm]
-     - at least 55
-     - 75.54 (slow_hot)
-     - 79.07
-     - 82.29
-     - deg
-     - schematic
-   * - LNA current 50 us after the ramp, 1 us and 1 ms [startup]
-     - at most 1
-     - 0.0019 (fast_cold)
-     - 0
-     - 0
-     - %
-     - schematic
-   * - LNA current at the end of start-up [startup_final] (P)
-     - at most 3
-     - 1.609 (fast)
-     - 1.128
-     - 1.043
-     - %
-     - schematic
-   * - Pad current against the reference [pad]
-     - at most 1.5
-     - 0.14 (slow)
-     - 0.017
-     - 0.0064
-     - %
-     - schematic
-   * - Pad current, 20 mismatch samples [pad_mismatch] (P)
-     - at most 1.5
-     - 0.855
-     - 0.855
-     - -
-     - %
-     - schematic
-   * - Supply current without the LNA, maximum codes [supply]
-     - at most 220
-     - 112.2
-     - 112.2
-     - -
-     - uA
-     - schematic
    * - Whole circuit in a transient, tt [function_tt]
      - at most 3
-     - 1.498
-     - 1.498
+     - 1.447
+     - 1.447
      - -
      - %
      - schematic
    * - Whole circuit in a transient [function]
      - at most 3
-     - 2.114 (fast)
-     - 1.498
-     - 1.083
+     - 2.082 (fast)
+     - 1.447
+     - 1.055
      - %
-     - schematic
-   * - Peak LNA current after a code step, ratio [step_peak] (P)
-     - at most 1.25
-     - 1.078 (fast_cold)
-     - 1.053
-     - 1.039
-     - -
      - schematic
    * - Model against transistors, LNA current [model]
      - at most 1
-     - 0.0656 (fast_cold)
+     - 0.06581 (fast_cold)
      - 0.0452
      - 0.0419
      - %
@@ -339,15 +263,162 @@ current error. Each description ends with its row's name.
      - at most 10
      - 5.062 (slow)
      - 4.112
-     - 1.957
+     - 1.958
      - %
      - schematic
    * - RF_BIAS noise at the LNA gate, 1 to 5 MHz [noise] (S)
      - at most 5
-     - 10.94 (slow_hot)
-     - 7.492
-     - 5.955
+     - 10.47 (slow_hot)
+     - 7.436
+     - 5.908
      - nV/rtHz
+     - schematic
+   * - Reference before trim, code 16, 27 C [ref_untrimmed] (S)
+     - printed
+     - 8.749 to 12.21
+     - 10.17
+     - -
+     - uA
+     - schematic
+   * - Trim yield, 2000 model dies [trim_yield] (S)
+     - printed
+     - 90.2 to 99.95
+     - 99.95
+     - -
+     - %
+     - model
+   * - Replica finger against LNA unit over 50 [finger_error] (P)
+     - at most 0.5
+     - 0.1394 (fast)
+     - 0.01753
+     - 0.009547
+     - %
+     - schematic
+   * - LNA current at the end of start-up [startup_final] (P)
+     - at most 3
+     - 1.621 (fast)
+     - 1.137
+     - 1.052
+     - %
+     - schematic
+   * - Peak LNA current in a code hold, ratio to the larger programmed value [step_peak] (P)
+     - at most 1.25
+     - 1.192 (fast_cold)
+     - 1.08
+     - 1.08
+     - -
+     - schematic
+   * - LNA current sigma at WIDTH 0, CUR 1, 20 samples [mismatch_w0_c1] (S)
+     - printed
+     - 31.3
+     - 31.3
+     - -
+     - %
+     - schematic
+   * - LNA current sigma at WIDTH 0, CUR 7, 20 samples [mismatch_w0_c7] (S)
+     - printed
+     - 14.51
+     - 14.51
+     - -
+     - %
+     - schematic
+   * - LNA current sigma at WIDTH 15, CUR 1, 20 samples [mismatch_w15_c1] (S)
+     - printed
+     - 6.534
+     - 6.534
+     - -
+     - %
+     - schematic
+   * - LNA current sigma at WIDTH 15, CUR 7, 20 samples [mismatch_w15_c7] (S)
+     - printed
+     - 5.179
+     - 5.179
+     - -
+     - %
+     - schematic
+   * - Reference after trim, 20 mismatch samples [ref_trimmed_mismatch] (P)
+     - 9.8 to 10.2
+     - 9.873
+     - 9.873
+     - -
+     - uA
+     - schematic
+   * - Pad current, 20 mismatch samples [pad_mismatch] (P)
+     - at most 1.5
+     - 0.8555
+     - 0.8555
+     - -
+     - %
+     - schematic
+   * - Peak LNA current from the ramp start to 50 us after, pad at 0.9 V, ratio [ramp_peak] (P)
+     - at most 1.25
+     - 1.123 (fast_cold)
+     - 1.027
+     - 1.013
+     - -
+     - schematic
+   * - LNA current with VLNA from VDD - 100 mV to VDD + 50 mV [supply_split] (P)
+     - at most 0.5
+     - 0.09268 (slow_hot)
+     - 0.07769
+     - 0.07035
+     - %
+     - schematic
+   * - Supply ripple over RF_BIAS ripple at 10 Hz [rf_bias_rejection_dc] (S)
+     - printed
+     - 22.8 to 25.89
+     - 24.61
+     - -
+     - dB
+     - schematic
+   * - Supply ripple over RF_BIAS ripple at 1 MHz [rf_bias_rejection_1mhz] (S)
+     - printed
+     - 43.93 to 46.37
+     - 45.38
+     - -
+     - dB
+     - schematic
+   * - LNA current ripple per volt of supply at 10 Hz [lna_ripple_dc] (S)
+     - printed
+     - 0.3482 to 1.06
+     - 0.5373
+     - -
+     - %/V
+     - schematic
+   * - LNA current ripple per volt of supply at 1 MHz [lna_ripple_1mhz] (S)
+     - printed
+     - 62.88 to 86.41
+     - 74.3
+     - -
+     - %/V
+     - schematic
+   * - LNA current shift in and after TEST = 10, pad held or floating [test_shift] (P)
+     - at most 3
+     - 1.818 (slow)
+     - 0.8746
+     - 0.8678
+     - %
+     - schematic
+   * - Pad against RF_BIAS in TEST = 10, 10 Mohm and 100 pF [rf_bias_read_mv] (P)
+     - at most 5
+     - 1.425 (slow)
+     - 1.067
+     - 0.8327
+     - mV
+     - schematic
+   * - Time from a code edge until the LNA current stays within 3% [settle_us] (P)
+     - at most 5
+     - 3.05 (fast)
+     - 1.7
+     - 1.38
+     - us
+     - schematic
+   * - Lowest LNA current in a code hold, ratio to the smaller programmed value [step_dip] (S)
+     - printed
+     - 0.06196 to 0.06383
+     - 0.06332
+     - -
+     - -
      - schematic
 
 .. end of results table
@@ -372,7 +443,43 @@ against the larger programmed value, and the dip the smallest against
 the smaller one. A wake-up from CUR 0 is one of these edges. The table
 gives the worst over every edge at each corner.
 
+A width step down at a fixed current code removes LNA units at once,
+so until RF_BIAS has risen the remaining units carry their old current:
+WIDTH 15 to 0 at CUR 7 dips to 0.066 of the programmed value and
+settles in 1.28 us at tt. The dip column, the lowest over all holds,
+comes from such steps. Turning units off only after RF_BIAS had risen
+would give a peak of up to 16 times instead.
+
 .. corner table: code steps
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling (us)
+     - Peak, ratio
+     - Dip, ratio
+   * - tt
+     - 1.7
+     - 1.08
+     - 0.06332
+   * - slow
+     - 1.93
+     - 1.093
+     - 0.06196
+   * - fast
+     - 3.05
+     - 1.103
+     - 0.06383
+   * - slow_hot
+     - 1.38
+     - 1.094
+     - 0.0631
+   * - fast_cold
+     - 2.21
+     - 1.192
+     - 0.06343
+
 .. end of corner table: code steps
 
 6.2 Power-up
@@ -387,6 +494,35 @@ notes, section 8.4). Power-up with the pad floating was not run on this
 circuit. The table gives the worst of the two ramps at each corner.
 
 .. corner table: power-up
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak during the ramp, ratio
+     - Error 50 us after (%)
+     - Final against programmed (%)
+   * - tt
+     - 1.027
+     - 0.0009258
+     - 1.137
+   * - slow
+     - 1.015
+     - 0.0008298
+     - 1.054
+   * - fast
+     - 1.057
+     - 0.0002392
+     - 1.621
+   * - slow_hot
+     - 1.013
+     - 0.0003706
+     - 1.052
+   * - fast_cold
+     - 1.123
+     - 0.001104
+     - 1.354
+
 .. end of corner table: power-up
 
 6.3 Supply rejection and the LNA supply
@@ -399,6 +535,47 @@ column is the LNA current's largest change with VLNA from VDD - 100 mV
 to VDD + 50 mV. The table gives the worst code at each corner.
 
 .. corner table: supply
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RF_BIAS rejection, 10 Hz (dB)
+     - RF_BIAS rejection, 1 MHz (dB)
+     - LNA ripple, 10 Hz (%/V)
+     - LNA ripple, 1 MHz (%/V)
+     - Split supply (%)
+   * - tt
+     - 24.61
+     - 45.38
+     - 0.5373
+     - 74.3
+     - 0.07769
+   * - slow
+     - 25.89
+     - 44.92
+     - 1.06
+     - 78.97
+     - 0.08625
+   * - fast
+     - 23.92
+     - 43.93
+     - 0.3482
+     - 69.52
+     - 0.08823
+   * - slow_hot
+     - 22.8
+     - 44.71
+     - 0.5445
+     - 62.88
+     - 0.09268
+   * - fast_cold
+     - 25.09
+     - 46.37
+     - 0.7001
+     - 86.41
+     - 0.07035
+
 .. end of corner table: supply
 
 6.4 Test modes and loading
@@ -410,6 +587,29 @@ floating on 100 pF after being held at 0 and 1.8 V, and read with
 10 Mohm and 100 pF. The table gives the worst case at each corner.
 
 .. corner table: test modes
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LNA shift, steady and peak (%)
+     - Pad against RF_BIAS (mV)
+   * - tt
+     - 0.8746
+     - 1.067
+   * - slow
+     - 1.818
+     - 1.425
+   * - fast
+     - 0.8948
+     - 0.8327
+   * - slow_hot
+     - 1.655
+     - 0.9739
+   * - fast_cold
+     - 0.8678
+     - 1.159
+
 .. end of corner table: test modes
 
 The outputs take the loads below. R_ISO (100 kohm) feeds RF_BIAS, so a
@@ -461,7 +661,8 @@ All of them are schematic with the extracted reference.
 .. figure:: espyn_loop.png
 
    Replica loop gain and phase at the code with the lowest margin
-   (slow_hot, TEST = 00, WIDTH 0, CUR 1, 75.5 degrees, loop bench).
+   (slow_hot, TEST = 00 with the settling window held open, WIDTH 0,
+   CUR 1, 70.0 degrees, loop bench).
 
 .. figure:: espyn_startup.png
 
@@ -627,13 +828,13 @@ drawn.
 The items below are written down plainly. None of them is a binding row
 of the specification.
 
-* The noise stretch row misses at every corner, from 5.95 nV/rtHz at
-  fast_cold to 10.94 nV/rtHz at slow_hot against 5. The single replica
+* The noise stretch row misses at every corner, from 5.91 nV/rtHz at
+  fast_cold to 10.47 nV/rtHz at slow_hot against 5. The single replica
   finger's flicker noise reaches VG at WIDTH 0.
-* The replica's mismatch spreads the LNA current by 5 to 27% (sigma at
-  tt), so almost no die holds 3% at every code on silicon. The
+* The replica's mismatch spreads the LNA current by 5.2 to 31.3%
+  (sigma at tt), so almost no die holds 3% at every code on silicon. The
   specification judges the LNA current at the corners without mismatch.
-* The trim yield is 90.05 to 99.95% over the corners, not 100%.
+* The trim yield is 90.2 to 99.95% over the corners, not 100%.
 * Only espyn_ref is drawn. The distribution, replica, OTA, settling
   window, power-up hold and mux are judged as schematic with estimated
   wire loads.
@@ -648,6 +849,9 @@ of the specification.
 * The noise stretch row was met at tt (2.75 nV/rtHz) with R_ISO at
   300 kohm, which cost the function row a third of its margin at tt.
   R_ISO stays at 100 kohm (design notes, section 8.5).
+* With the settling window held open the loop bench runs CUR 1 and 7
+  at every width, the smallest and largest replica gm, and not CUR 2
+  to 6.
 * Power-up with the pad floating was not run on this circuit. The
   start-up bench holds the pad at 0.9 V through 1 kohm.
 * No row holds the model's noise figure, which lies within 10% of the

@@ -1345,8 +1345,12 @@ The loop bench runs a third pass over every width code at CUR 1 and 7
 with WIN forced high, so the follower is on while the margin is read.
 At tt the function bench gave settle_us 1.7 us, step_peak 1.08 and a
 function error of 1.45%, and the loop bench 74.2 deg with the window
-open (WIDTH 0, CUR 1). No full run of these rows at every corner has
-finished (section 8.7).
+open (WIDTH 0, CUR 1). The CI run of 414a3ea (schematic with the
+extracted reference, every corner) gave settle_us 1.38 to 3.05 us
+(fast), step_peak 1.08 to 1.19 (fast_cold), step_dip 0.062 to 0.064,
+the function error 1.06 to 2.08% (fast) and loop_pm 69.99 degrees at
+slow_hot with the window open, against 75.27 with it shut. The
+datasheet's section 6 gives them at each corner.
 
 Failures met while the window was designed:
 
