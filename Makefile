@@ -42,7 +42,8 @@ tt: layout
 # Datasheet plots
 # ----------------------------------------------------------------------
 # The loop bench runs at every corner to find the lowest margin, which
-# takes about 14 of the 22 minutes that this target needs on two cores.
+# took 21 of the 33 minutes that this target needed on two cores for
+# 414a3ea, with a CI run sharing the machine.
 plots: layout
 	$(PYTHON) tools/plots.py
 
