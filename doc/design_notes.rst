@@ -1614,6 +1614,28 @@ the count at 16900 and was dropped. A test checks that each tie names
 a node that the cell has, because ngspice makes a new node for any
 name it is given.
 
+The bench time still misses its budget of 1.5 hours summed and 30
+minutes for ``.ci/run`` on eight cores. The clean-clone run of 73225b1
+took 34.9 minutes, with 227 minutes of CPU time, and its run folders'
+file times give 12430 s for the whole circuit's benches and 520 s for
+the drawn reference's: loop 2260, yield 1440, trim 1310, noise 1240,
+dnl 1220, pad 1040, function 980, startup 750, lna 670 and the rest
+under 460 each. The run of 21e7e1f on the same machine gave 10050 s
+for the same benches, so these readings move by about a quarter from
+run to run. Most of the time is operating points, each of which ngspice
+finds by gmin stepping from scratch (about 600 Newton iterations), and
+the loop bench takes two a code because each AC analysis makes its own.
+A DC sweep would start each point from the last, but on this circuit
+every point of a sweep falls back to gmin stepping even when the swept
+source drives nothing, so continuation saves nothing. With rshunt of
+1 Tohm the extracted reference alone then converges in about 55
+iterations a point, and the LNA core alone needs no rshunt, but the
+whole circuit with rshunt still steps every point, so some other cell
+stops Newton from converging at its own solution. Finding that cell is
+the next lever on the bench time. Other gmin factors (3 to 1000),
+direct Newton first and rshunt on the operating points were run at tt
+and none saved more than 15%.
+
 8.7 Operating points with the window
 ------------------------------------
 
