@@ -1655,3 +1655,24 @@ start-up bench now ties WIN and RTAIL for that operating point and
 lifts both ties before its ramp, which starts from every node at zero.
 At fast_cold it then gave startup_final 1.35% and ramp_peak 1.124 on
 the 1 us ramp.
+
+Two bench faults came to light in the same runs:
+
+Ramp-peak guard
+   The start-up bench stopped with an error when the LNA peak stayed
+   under half the programmed current. With the planted cut of the
+   start-up kick the circuit never starts, so the bench stopped and
+   startup_final gave no value where it must fail, and signoff rejected
+   the fault. The guard now stops only for a current of the programmed
+   size with the wrong sign (a metering error). A circuit that never
+   starts prints its small peak, and startup_final fails it as a figure
+   (100% at tt for the planted fault). A test case of 3 nA against 2 mA
+   holds that behaviour, and the swapped-sign case still stops the run.
+
+Open-window label of the loop bench
+   The loop bench's third pass was labelled 0_window, which ngspice
+   reads as the number 0, so its worst case wrote over the TEST = 00
+   file and the loop plot called the open-window case TEST 00. The pass
+   is now labelled window, writes its own file, and the plot reads all
+   three files and names the pass. The figures printed did not change
+   (69.99 to 82.09 degrees over the 14 values in both runs).

@@ -380,8 +380,9 @@ part of P4 belong to the VGA channel, which is not built yet.
      - No switch across R_ISO. A follower of VG, whose input is a gate,
        drives RF_BIAS during the window, and R_ISO stays between VG and
        RF_BIAS in every state.
-     - loop bench, third pass with the window held open at every code
-       (loop_pm)
+     - loop bench, third pass with the window held open at every width
+       at CUR 1 and 7, the smallest and largest replica gm (loop_pm;
+       CUR 2 to 6 not run with the window open)
    * - P2
      - A fixed 1 us window cannot move C_D with the OTA's 6 uA, so a
        0.7 to 1.0 V wake-up takes 2.3 to 4.3 us and the rest settles
