@@ -225,7 +225,8 @@ def main(argv=None):
     p.add_argument("--readme", default=str(ROOT / "README.md"))
     p.add_argument("--datasheet", default=str(ROOT / "doc/datasheet.rst"))
     args = p.parse_args(argv)
-    rows = build_rows(read_values(args.values), read_values(args.ref_values))
+    values = read_values(args.values)
+    rows = build_rows(values, read_values(args.ref_values))
 
     md = "| Row | Limit | Worst | Typical (tt) | Best | Unit | Source |\n|---|---|---|---|---|---|---|\n"
     md += "".join("| " + " | ".join(r) + " |\n" for r in rows)
@@ -241,7 +242,6 @@ def main(argv=None):
     sheet = Path(args.datasheet)
     text = replace_between(sheet.read_text(), ".. results table",
                            ".. end of results table", "\n" + rst + "\n", sheet)
-    values = read_values(args.values)
     for name, columns in CORNER_TABLES.items():
         text = replace_between(text, f".. corner table: {name}", f".. end of corner table: {name}",
                                "\n" + corner_table(values, columns) + "\n", sheet)
