@@ -31,12 +31,13 @@ RCUR0     CS0     CUR0    1k
 RTEST1    ES1     TEST1   1k
 RTEST0    ES0     TEST0   1k
 
-* trim code, stepped below
-VTRIM4    TS4     0       0
-VTRIM3    TS3     0       0
-VTRIM2    TS2     0       0
-VTRIM1    TS1     0       0
-VTRIM0    TS0     0       0
+* trim code, swept below, one bit a source
+VCODE     TCODE   0       0
+BTRIM4    TS4     0       V = {vdd}*(floor((v(tcode)+0.5)/16) - 2*floor((v(tcode)+0.5)/32))
+BTRIM3    TS3     0       V = {vdd}*(floor((v(tcode)+0.5)/8) - 2*floor((v(tcode)+0.5)/16))
+BTRIM2    TS2     0       V = {vdd}*(floor((v(tcode)+0.5)/4) - 2*floor((v(tcode)+0.5)/8))
+BTRIM1    TS1     0       V = {vdd}*(floor((v(tcode)+0.5)/2) - 2*floor((v(tcode)+0.5)/4))
+BTRIM0    TS0     0       V = {vdd}*(floor(v(tcode)+0.5) - 2*floor((v(tcode)+0.5)/2))
 RTRIM4    TS4     TRIM4   1k
 RTRIM3    TS3     TRIM3   1k
 RTRIM2    TS2     TRIM2   1k
@@ -66,64 +67,60 @@ RTESTER   TESTER  PAD     1k
 CTESTER   PAD     0       100p
 
 * KLU takes about a quarter less time an operating point than Sparse.
-.options klu
+* Direct Newton fails on the whole circuit from scratch, so the first
+* point starts with gmin stepping. The tight reltol lands each continued
+* sweep point as close to its root as a fresh operating point.
+.options noopiter klu reltol=1e-5
 
 .control
 set num_threads=1
 
+* DC sweeps continue from point to point only outside the HSPICE
+* compatibility mode, which the kit needs while it is read, so the mode
+* is left once the circuit is in (design notes, section 8.8).
+set ngbehavior=a
+source benches/continuation.spice
+setcirc 2
+
 * Only the vectors read below are kept, because a plot of every node
 * costs about a quarter of each operating point.
-save i(vtester) i(v.xb.viref) v(x) v(xb.xota.vxref) v(rf_bias) v(xb.vg) v(xb.iref) v(xb.icopy)
-
-let supply = @vdd[dc]
-let worst = 0
-set failed = 0
-set previous = $curplot
+save i(vtester) i(v.xb.viref) v(x) v(xb.xota.vxref) v(rf_bias) v(xb.vg) v(xb.iref) v(xb.icopy) v(tcode)
 
 * ----------------------------------------------------------------------
 * Trim sweep
 * ----------------------------------------------------------------------
-* A point counts only with a new operating point, a live reference, X
+* Each code continues from the last, and a code that fails to falls
+* back to gmin stepping. A point counts only with a live reference, X
 * held at VXREF and RF_BIAS within 10 uV of VG. An operating point that
-* fell back to a transient one keeps the new-plot test happy but leaves
-* RF_BIAS millivolts behind VG, because R_ISO with C_D (2 us) is the
-* slowest node, so the last test is the one that catches it.
+* fell back to a transient one leaves RF_BIAS millivolts behind VG,
+* because R_ISO with C_D (2 us) is the slowest node, so the last test is
+* the one that catches it.
+dc vcode 0 31 1
+let worst = 0
+set failed = 0
+if length(v(tcode)) < 32
+  echo "pad: trim sweep stopped early"
+  quit 1
+end
 let code = 0
 while code < 32
-  let bit4 = floor(code/16)
-  let bit3 = floor(code/8) - 2*floor(code/16)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit0 = code - 2*floor(code/2)
-  alter VTRIM4 dc=bit4*supply
-  alter VTRIM3 dc=bit3*supply
-  alter VTRIM2 dc=bit2*supply
-  alter VTRIM1 dc=bit1*supply
-  alter VTRIM0 dc=bit0*supply
-  op
-  strcmp same $curplot $previous
-  if $same = 0
-    echo "pad: no operating point at TRIM=$&code"
+  let pad = i(vtester)[code]
+  let reference = i(v.xb.viref)[code]
+  let regulation = abs(v(x)[code] - v(xb.xota.vxref)[code])
+  let lag = abs(v(rf_bias)[code] - v(xb.vg)[code])
+  let ipad_ua = 1e6*pad
+  let iref_ua = 1e6*reference
+  let irefnode = v(xb.iref)[code]
+  let icopynode = v(xb.icopy)[code]
+  echo "trim $&code: ipad $&ipad_ua uA, iref $&iref_ua uA, iref node $&irefnode V, icopy $&icopynode V, x off $&regulation V, rf_bias off $&lag V"
+  if reference < 1e-6 or regulation > 0.05 or lag > 1e-5
+    echo "pad: dead reference, loop out of regulation or RF_BIAS unsettled at TRIM=$&code"
     let count = $failed + 1
     set failed = "$&count"
   else
-    set previous = $curplot
-    let pad = i(vtester)
-    let reference = i(v.xb.viref)
-    let regulation = abs(v(x) - v(xb.xota.vxref))
-    let lag = abs(v(rf_bias) - v(xb.vg))
-    let ipad_ua = 1e6*pad
-    let iref_ua = 1e6*reference
-    echo "trim $&code: ipad $&ipad_ua uA, iref $&iref_ua uA, iref node $&v(xb.iref) V, icopy $&v(xb.icopy) V, x off $&regulation V, rf_bias off $&lag V"
-    if reference < 1e-6 or regulation > 0.05 or lag > 1e-5
-      echo "pad: dead reference, loop out of regulation or RF_BIAS unsettled at TRIM=$&code"
-      let count = $failed + 1
-      set failed = "$&count"
-    else
-      let error = 100*abs(pad/reference - 1)
-      if error > worst
-        let worst = error
-      end
+    let error = 100*abs(pad/reference - 1)
+    if error > worst
+      let worst = error
     end
   end
   let code = code + 1

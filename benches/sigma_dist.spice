@@ -41,13 +41,19 @@ RCUR0     CS0     CUR0    1k
 * ----------------------------------------------------------------------
 @COPIES@
 
-* KLU halves the run time at 20 copies. One DC sweep over the code
-* costs less than an operating point a code, because ngspice sets the
-* circuit up again for every analysis.
-.options klu
+* KLU halves the run time at 20 copies. The sweep continues each point
+* from the last, and the tight reltol lands it as close to its root as
+* a fresh operating point.
+.options klu reltol=1e-5
 
 .control
 set num_threads=1
+* DC sweeps continue from point to point only outside the HSPICE
+* compatibility mode, which the kit needs while it is read, so the mode
+* is left once the circuit is in (design notes, section 8.8).
+set ngbehavior=a
+source benches/continuation.spice
+setcirc 2
 dc vcode 0 7 1
 foreach current 0 1 2 3 4 5 6 7
   foreach copy @INDICES@

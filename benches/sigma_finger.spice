@@ -34,10 +34,18 @@ VG        VG      0       0.6
 * ----------------------------------------------------------------------
 @COPIES@
 
-.options klu
+* The tight reltol lands each continued sweep point as close to its
+* root as a fresh operating point.
+.options klu reltol=1e-5
 
 .control
 set num_threads=1
+* DC sweeps continue from point to point only outside the HSPICE
+* compatibility mode, which the kit needs while it is read, so the mode
+* is left once the circuit is in (design notes, section 8.8).
+set ngbehavior=a
+source benches/continuation.spice
+setcirc 2
 dc vg @START@ @STOP@ @STEP@
 foreach copy @INDICES@
   let finger$copy = -i(vx$copy)

@@ -32,10 +32,18 @@ RTRIM0    TS0     TRIM0   1k
 @COPIES@
 
 * KLU and one DC sweep, as in the distribution deck
-.options klu
+* The tight reltol lands each continued sweep point as close to its
+* root as a fresh operating point.
+.options klu reltol=1e-5
 
 .control
 set num_threads=1
+* DC sweeps continue from point to point only outside the HSPICE
+* compatibility mode, which the kit needs while it is read, so the mode
+* is left once the circuit is in (design notes, section 8.8).
+set ngbehavior=a
+source benches/continuation.spice
+setcirc 2
 dc vstep 0 6 1
 let codes = vector(7)
 let codes[1] = 1

@@ -8,7 +8,9 @@
 * Direct Newton fails here and costs about 1 s an operating point
 * before gmin stepping takes over, so start with gmin stepping.
 * KLU takes about a quarter less time an operating point than Sparse.
-.options noopiter klu
+* The tight reltol lands each continued sweep point as close to its root
+* as a fresh operating point.
+.options noopiter klu reltol=1e-5
 
 * ----------------------------------------------------------------------
 * Supplies
@@ -69,6 +71,13 @@ RPAD      PAD     0       10meg
 
 .control
 set noaskquit
+
+* DC sweeps continue from point to point only outside the HSPICE
+* compatibility mode, which the kit needs while it is read, so the mode
+* is left once the circuit is in (design notes, section 8.8).
+set ngbehavior=a
+source benches/continuation.spice
+setcirc 2
 let supply = @vdd[dc]
 set failed = 0
 set worst = 0

@@ -13,10 +13,19 @@
 * Direct Newton fails on the whole circuit and costs about 1 s an
 * operating point before gmin stepping takes over, so start with it.
 * KLU takes about a quarter less time an operating point than Sparse.
-.options noopiter klu
+* The tight reltol lands each continued sweep point as close to its root
+* as a fresh operating point.
+.options noopiter klu reltol=1e-5
 
 .control
 set num_threads=1
+
+* DC sweeps continue from point to point only outside the HSPICE
+* compatibility mode, which the kit needs while it is read, so the mode
+* is left once the circuit is in (design notes, section 8.8).
+set ngbehavior=a
+source benches/continuation.spice
+setcirc 2
 save i(v.xb.viref) i(vlna) i(v.xb.vivlna)
 let supply = @vdd[dc]
 let trimmed = @TRIMMED@
@@ -25,8 +34,9 @@ let trimmed = @TRIMMED@
 * Reference at every code
 * ----------------------------------------------------------------------
 * One sweep over the 32 codes. A code step moves IREF by under 2%, so
-* each point converges from the last in a few iterations, where a fresh
-* operating point takes several hundred.
+* most points converge from the last in a few iterations, where a fresh
+* operating point takes several hundred. Where several trim bits turn
+* at once the point falls back to gmin stepping.
 dc vtrimcode 0 31 1
 if length(v(tcode)) < 32
   echo "trim_measure: code sweep stopped early"
