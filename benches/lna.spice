@@ -5,8 +5,10 @@
 .include benches/lna_core.spice
 .include benches/espyn_bench.spice
 
+* Direct Newton fails here and costs about 1 s an operating point
+* before gmin stepping takes over, so start with gmin stepping.
 * KLU takes about a quarter less time an operating point than Sparse.
-.options klu
+.options noopiter klu
 
 * ----------------------------------------------------------------------
 * Supplies
@@ -73,42 +75,6 @@ set noaskquit
 save i(vlna) i(v.xbench.vivlna) i(v.xbench.viref) v(x) v(xbench.xota.vxref) v(rf_bias) v(xbench.vg) v(vdd)
 let supply = @vdd[dc]
 set supply = "$&supply"
-
-* ----------------------------------------------------------------------
-* Seeds
-* ----------------------------------------------------------------------
-* From scratch, direct Newton fails on this circuit and gmin stepping
-* takes 500 to 800 iterations. Started from a solved point at CUR = 7,
-* Newton converges in 20 to 60 iterations at every current code and at
-* the widths just below the seed's (design notes, section 8.8). So one
-* seed a width band is solved by gmin stepping, and the circuit is
-* loaded once more for each band with the seed's node voltages as
-* nodesets. Signoff writes the run's deck as run.sp. A point that still
-* fails direct Newton falls back to gmin stepping.
-option noopiter
-foreach seed 15 7 3 1 0
-  let level = floor($seed/8)*$supply
-  alter vwidth3 dc = $&level
-  let level = (floor($seed/4) - 2*floor($seed/8))*$supply
-  alter vwidth2 dc = $&level
-  let level = (floor($seed/2) - 2*floor($seed/4))*$supply
-  alter vwidth1 dc = $&level
-  let level = ($seed - 2*floor($seed/2))*$supply
-  alter vwidth0 dc = $&level
-  alter vcur2 dc = $&supply
-  alter vcur1 dc = $&supply
-  alter vcur0 dc = $&supply
-  op
-  wrnodev seed_{$seed}.ic
-  shell python3 $ROOT/espyn/seed.py run.sp seed_{$seed}.ic seeded_{$seed}.sp
-  destroy all
-end
-
-* circuit 1 is the last loaded, seed 0, up to circuit 5, seed 15
-foreach seed 15 7 3 1 0
-  source seeded_{$seed}.sp
-  save i(vlna) i(v.xbench.vivlna) i(v.xbench.viref) v(x) v(xbench.xota.vxref) v(rf_bias) v(xbench.vg) v(vdd)
-end
 set worst = 0
 set worstoff = 0
 set failed = 0
@@ -124,8 +90,6 @@ echo "# columns width current ilna iref" > lna_points.dat
 * one passes the first two tests but leaves RF_BIAS behind VG.
 foreach current 0 1 2 3 4 5 6 7
   foreach width 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let band = 1 + ($width >= 1) + ($width >= 2) + ($width >= 4) + ($width >= 9)
-    setcirc $&band
     let level = floor($width/8)*$supply
     alter vwidth3 dc = $&level
     let level = (floor($width/4) - 2*floor($width/8))*$supply

@@ -5,8 +5,10 @@
 .include benches/lna_core.spice
 .include benches/espyn_bench.spice
 
+* Direct Newton fails here and costs about 1 s an operating point
+* before gmin stepping takes over, so start with gmin stepping.
 * KLU takes about a quarter less time an operating point than Sparse.
-.options klu
+.options noopiter klu
 
 * ----------------------------------------------------------------------
 * Supplies
@@ -92,39 +94,6 @@ set noaskquit
 save v(x) v(sense) i(vprobe) v(vdd) v(xbench.xsettle.sw)
 let supply = @vdd[dc]
 set supply = "$&supply"
-
-* ----------------------------------------------------------------------
-* Seeds
-* ----------------------------------------------------------------------
-* Each AC analysis solves its own operating point. As in the lna bench,
-* one seed a width band is solved by gmin stepping at CUR = 7, and the
-* circuit is loaded once more for each band with the seed's node
-* voltages as nodesets, so that Newton starts near every point (design
-* notes, section 8.8). Signoff writes the run's deck as run.sp.
-option noopiter
-foreach seed 15 7 3 1 0
-  let level = floor($seed/8)*$supply
-  alter vwidth3 dc = $&level
-  let level = (floor($seed/4) - 2*floor($seed/8))*$supply
-  alter vwidth2 dc = $&level
-  let level = (floor($seed/2) - 2*floor($seed/4))*$supply
-  alter vwidth1 dc = $&level
-  let level = ($seed - 2*floor($seed/2))*$supply
-  alter vwidth0 dc = $&level
-  alter vcur2 dc = $&supply
-  alter vcur1 dc = $&supply
-  alter vcur0 dc = $&supply
-  op
-  wrnodev seed_{$seed}.ic
-  shell python3 $ROOT/espyn/seed.py run.sp seed_{$seed}.ic seeded_{$seed}.sp
-  destroy all
-end
-
-* circuit 1 is the last loaded, seed 0, up to circuit 5, seed 15
-foreach seed 15 7 3 1 0
-  source seeded_{$seed}.sp
-  save v(x) v(sense) i(vprobe) v(vdd) v(xbench.xsettle.sw)
-end
 set failed = 0
 set previous = $curplot
 set worstlow = 999
@@ -147,12 +116,9 @@ foreach pass 0 2 4
     * a word, because ngspice reads a label that starts with a digit as
     * that number, and this pass would write over the first pass's file
     set test = window
-    foreach band 5 4 3 2 1
-      setcirc $band
-      alter rwintie = 1e12
-      alter rtltie = 1e12
-      alter rwin = 1
-    end
+    alter rwintie = 1e12
+    alter rtltie = 1e12
+    alter rwin = 1
     op
     if v(xbench.xsettle.sw) < 0.5*$supply
       echo "loop: forcing WIN did not turn the follower on"
@@ -160,26 +126,15 @@ foreach pass 0 2 4
     end
     set previous = $curplot
   end
-  let level1 = floor($pass/2)*$supply
+  let level = floor($pass/2)*$supply
   if $pass = 4
-    let level1 = 0
+    let level = 0
   end
-  let level0 = ($pass - 2*floor($pass/2))*$supply
-  * The seeds stand at TEST = 00 with the window shut, and direct
-  * Newton fails from them once the pad buffer or the follower is on,
-  * so the later passes go straight to gmin stepping.
-  foreach band 5 4 3 2 1
-    setcirc $band
-    alter vtest1 dc = $&level1
-    alter vtest0 dc = $&level0
-    if $pass > 0
-      option noopiter
-    end
-  end
+  alter vtest1 dc = $&level
+  let level = ($pass - 2*floor($pass/2))*$supply
+  alter vtest0 dc = $&level
   foreach current $codes
     foreach width 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      let band = 1 + ($width >= 1) + ($width >= 2) + ($width >= 4) + ($width >= 9)
-      setcirc $&band
       let level = floor($width/8)*$supply
       alter vwidth3 dc = $&level
       let level = (floor($width/4) - 2*floor($width/8))*$supply

@@ -5,8 +5,10 @@
 .include benches/lna_core.spice
 .include benches/espyn_bench.spice
 
-* KLU gives wrong .noise results.
-.options sparse
+* KLU gives wrong .noise results. Direct Newton fails here and costs
+* about 1 s an operating point before gmin stepping takes over, so
+* start with gmin stepping.
+.options sparse noopiter
 
 * ----------------------------------------------------------------------
 * Supplies
@@ -77,38 +79,6 @@ RNREF     NREF    0       1k
 set noaskquit
 let supply = @vdd[dc]
 set supply = "$&supply"
-
-* ----------------------------------------------------------------------
-* Seeds
-* ----------------------------------------------------------------------
-* Each .noise solves its own operating point. As in the lna bench, one
-* seed a width band is solved by gmin stepping at CUR = 7, and the
-* circuit is loaded once more for each band with the seed's node
-* voltages as nodesets, so that Newton starts near every point (design
-* notes, section 8.8). Signoff writes the run's deck as run.sp.
-option noopiter
-foreach seed 15 7 3 1 0
-  let level = floor($seed/8)*$supply
-  alter vwidth3 dc = $&level
-  let level = (floor($seed/4) - 2*floor($seed/8))*$supply
-  alter vwidth2 dc = $&level
-  let level = (floor($seed/2) - 2*floor($seed/4))*$supply
-  alter vwidth1 dc = $&level
-  let level = ($seed - 2*floor($seed/2))*$supply
-  alter vwidth0 dc = $&level
-  alter vcur2 dc = $&supply
-  alter vcur1 dc = $&supply
-  alter vcur0 dc = $&supply
-  op
-  wrnodev seed_{$seed}.ic
-  shell python3 $ROOT/espyn/seed.py run.sp seed_{$seed}.ic seeded_{$seed}.sp
-  destroy all
-end
-
-* circuit 1 is the last loaded, seed 0, up to circuit 5, seed 15
-foreach seed 15 7 3 1 0
-  source seeded_{$seed}.sp
-end
 set worst = 0
 set worstrb = 0
 set failed = 0
@@ -121,8 +91,6 @@ set failed = 0
 foreach current 1 2 3 4 5 6 7
   foreach width 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     destroy all
-    let band = 1 + ($width >= 1) + ($width >= 2) + ($width >= 4) + ($width >= 9)
-    setcirc $&band
     let level = floor($width/8)*$supply
     alter vwidth3 dc = $&level
     let level = (floor($width/4) - 2*floor($width/8))*$supply

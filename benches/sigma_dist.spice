@@ -41,10 +41,11 @@ RCUR0     CS0     CUR0    1k
 * ----------------------------------------------------------------------
 @COPIES@
 
-* KLU halves the run time at 20 copies. The sweep continues each point
-* from the last, and the tight reltol lands it as close to its root as
-* a fresh operating point.
-.options klu reltol=1e-5
+* KLU halves the run time at 20 copies. Direct Newton fails from
+* scratch, so the first point starts with gmin stepping. The sweep
+* continues each point from the last, and the tight reltol lands it as
+* close to its root as a fresh operating point.
+.options noopiter klu reltol=1e-5
 
 .control
 set num_threads=1

@@ -17,7 +17,9 @@ BTEMP     trim_temp 0     V=temper
 * Pad readings
 * ----------------------------------------------------------------------
 * KLU takes about a quarter less time an operating point than Sparse.
-.options klu
+* Direct Newton fails on the whole circuit from scratch, so each reading
+* starts with gmin stepping.
+.options noopiter klu
 
 .control
 set num_threads=1
