@@ -74,8 +74,7 @@ set noaskquit
 * costs about a quarter of each operating point.
 save i(vlna) i(v.xbench.vivlna) i(v.xbench.viref) v(x) v(xbench.xota.vxref) v(rf_bias) v(xbench.vg) v(vdd)
 
-op
-let supply = v(vdd)
+let supply = @vdd[dc]
 set supply = "$&supply"
 set previous = $curplot
 

@@ -8,7 +8,7 @@
 * Direct Newton fails here and costs about 1 s an operating point
 * before gmin stepping takes over, so start with gmin stepping.
 * KLU takes about a quarter less time an operating point than Sparse.
-.options noopiter klu
+.options noopiter klu keepopinfo
 
 * ----------------------------------------------------------------------
 * Supplies
@@ -98,16 +98,31 @@ foreach width 0 15
     alter vcur1 dc = $&level
     let level = ($current - 2*floor($current/2))*supply
     alter vcur0 dc = $&level
-    op
+    * The AC analysis keeps its own operating point as the plot before
+    * its own, so no operating point of the bench's own is solved.
+    ac dec 1 10 1meg
+    set acplot = $curplot
+    setplot previous
+    let isop = length(v(x)) = 1
+    set isop = "$&isop"
     let ilna_dc = -i(vlna) - i(v.xbench.vivlna)
     let regulation = abs(v(x) - v(xbench.xota.vxref))
-    if ilna_dc < 0.2m or regulation > 0.05
+    set ilnadc = "$&ilna_dc"
+    set offset = "$&regulation"
+    setplot $acplot
+    let dcfault = 0
+    if $isop = 0
+      echo "psrr: no operating point kept at WIDTH=$width CUR=$current"
+      let dcfault = 1
+    end
+    if $ilnadc < 2e-4 or $offset > 0.05
       echo "psrr: LNA off or loop out of regulation at WIDTH=$width CUR=$current"
+      let dcfault = 1
+    end
+    if dcfault > 0
       let count = $failed + 1
       set failed = "$&count"
     else
-      set ilnadc = "$&ilna_dc"
-      ac dec 1 10 1meg
       if length(frequency) ne 6
         echo "psrr: no AC result at WIDTH=$width CUR=$current"
         let count = $failed + 1
