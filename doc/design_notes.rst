@@ -1632,7 +1632,8 @@ source drives nothing, so continuation saves nothing. With rshunt of
 iterations a point, and the LNA core alone needs no rshunt, but the
 whole circuit with rshunt still steps every point, so some other cell
 stops Newton from converging at its own solution. Finding that cell is
-the next lever on the bench time. Other gmin factors (3 to 1000),
+the next lever on the bench time. Section 9 finds that no cell stops the
+sweep: the simulator's compatibility mode does. Other gmin factors (3 to 1000),
 direct Newton first and rshunt on the operating points were run at tt
 and none saved more than 15%.
 
@@ -1676,3 +1677,164 @@ Open-window label of the loop bench
    is now labelled window, writes its own file, and the plot reads all
    three files and names the pass. The figures printed did not change
    (69.99 to 82.09 degrees over the 14 values in both runs).
+
+9 Simulation speed
+==================
+
+The benches spend their time on operating points of the whole circuit
+(4058 equations, most of them the body nodes of the kit's transistor
+model). From scratch, direct Newton fails and dynamic gmin stepping
+takes 569 iterations at tt (0.69 s, 0.47 s of it device loading). The
+causes below were found on the lna bench's circuit at WIDTH 15, CUR 7,
+tt, with KLU, counting iterations with ``rusage``.
+
+9.1 What holds up Newton
+------------------------
+
+The replica loop
+   With the reference, the hold, the window and the mux replaced by
+   stubs and the LNA removed, an operating point still takes 416
+   iterations. Opening the loop as well, by a stub for the OTA or for
+   the replica, brings it to 69 or 97, and Newton then converges
+   directly. Fixing a shunt conductance on every node (gshunt) shows
+   where the iterations go: 45 at 1 uS and 385 at 0.1 uS, so the work
+   sits where gmin stops swamping the OTA's 2 uA bias cells and the loop
+   closes. This is the loop's own gain (X is a cascode node at about 10
+   Mohm, and the loop gain is of order 10^7), not a flaw of a cell.
+
+The reference core
+   The reference alone takes 224 iterations, 63 of them down to 1 uS and
+   111 more down to 0.1 uS, where its core turns on. This is the positive
+   feedback of the beta multiplier, which the start-up branch is there
+   to resolve.
+
+The hold and the window
+   A stub for the hold saves 17 iterations of 569, one for the window 14,
+   and one for the mux none. With the window's WIN and hold-over ties in
+   place (section 8.6) neither holds up Newton.
+
+Nodes held by leakage
+   Two converged solutions of the same point, one by gmin stepping and
+   one started from nodesets, differ only at the inner nodes of series
+   stacks whose devices are both off: the OTA's NOR3 (DN2 by 1.5 mV, DN1
+   by 0.08 mV), the replica latches' pull-up stacks (QN0 to QN3 by 0.22
+   mV, QU0 to QU3 by 0.05 mV) and three stacks in the window (FN, SWM,
+   C0F). Every branch current agrees to 1e-8. These nodes have a DC level,
+   set by the leakage of the two off devices, as in any static CMOS gate,
+   and they cost no iterations: tying the OTA's enable (the gate of both
+   DN devices) to its level gave 459 iterations against 416. They are
+   left as drawn.
+
+The sweep itself
+   A DC sweep ran a full operating point at every point, even when the
+   swept source drove nothing. The cause is the HSPICE compatibility mode
+   (``ngbehavior=hsa``) of signoff's ngspice start-up file, under which
+   ngspice solves each sweep point from scratch. A chain of 20 kit
+   inverters takes 16 iterations a point with it and 4 without. The kit
+   is read in that mode, so a deck that sweeps sets ``ngbehavior=a`` once
+   its circuit is in and sources a stub circuit
+   (benches/continuation.spice), which puts the new mode in force for the
+   circuit already read, then goes back to its own circuit. A continued
+   point stops as soon as Newton's update is inside reltol, where a point
+   from scratch ends well inside it, so the decks that sweep set reltol to
+   1e-5. On the replica finger sweep of the yield bench the largest
+   current moved by 9.6e-4 of its value at the default reltol and by
+   1.9e-7 at 1e-5.
+
+9.2 Changes kept
+----------------
+
+Each change keeps every case, code, corner and sample. The times are
+runs of one bench at tt with ``signoff sim ... -j 1`` on the commit
+before the changes and after them, with other runs sharing the machine,
+so they are indications. The figures printed at tt were the same to the
+last digit printed, except the DNL at tt, 6.3789e-6 against 6.3788e-6
+LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - Before (s)
+     - After (s)
+   * - dnl
+     - one DC sweep of the current code, continued, in place of eight
+       operating points; gmin stepping from the start
+     - 10.3
+     - 7.3
+   * - pad
+     - one DC sweep of the trim code, continued, in place of 32
+       operating points
+     - 28.0
+     - 8.9
+   * - trim (and the reference's own configuration)
+     - the 32-code sweep continued (13 of 31 codes still fall back to
+       gmin stepping where several bits turn at once); gmin stepping from
+       the start in each pad reading
+     - 179
+     - 104
+   * - yield
+     - the reference, distribution and finger sweeps continued; gmin
+       stepping from the start in the distribution deck
+     - 164
+     - 86
+   * - supply_split
+     - the VLNA sweeps continued (12 of 16 points still step gmin)
+     - 22
+     - 19
+   * - psrr
+     - the AC analysis keeps its own operating point
+       (``keepopinfo``), so the bench solves none before it
+     - 9.5
+     - 8.8
+   * - lna, loop, noise, mismatch, model
+     - no operating point before the first analysis, which solves its own
+     - one operating point less a run
+     -
+
+9.3 Tried and dropped
+---------------------
+
+Nodesets from a seed point
+   Every node's voltage from a solved point, given back as nodesets,
+   converges in 7 iterations at the same codes and in 18 to 63 at tt at
+   every current code and the widths just below the seed (from WIDTH 15,
+   CUR 7, all of WIDTH 9 to 15), but fails where a bit turns on. ngspice
+   clears each nodeset row against all 4058 matrix nodes on every
+   fixed-point iteration, which costs about 0.17 s an operating point
+   however few the iterations. The lna, loop and noise benches were run
+   with one seed a width band, the circuit loaded once more for each with
+   the seed's nodesets (about 0.6 GB a loaded circuit). At tt they took
+   57, 204 and 119 s against 76, 271 and 176 s, but at fast_cold even a
+   step of CUR 7 to 6 or of one width unit fails direct Newton, at the
+   window's edge detector (STB, EDGE) and at the CAS lines, and the lna
+   bench took 197 s against 106 and the loop bench 477 s against 377. The
+   seeds were dropped.
+
+Continuing across code steps
+   With the compatibility mode left, per-width sweeps of the current code
+   in the lna bench fell back to gmin stepping at 86 of 128 points (80
+   sweeping down), and a single sweep of all 128 codes in Gray order with
+   smooth bit ramps at 96. Neither was faster than 128 operating points.
+
+A quasi-static transient
+   Codes held for 100 s with 10 s edges and the circuit read at the end
+   of each hold gave the same currents, but took 570 iterations a code,
+   as many as gmin stepping.
+
+Solver options
+   gmin factors of 3 to 100, itl2 of 10 to 200, spice3-style gmin steps
+   and node damping gave 516 to 958 iterations against 569.
+
+9.4 Where the time stays
+------------------------
+
+The benches that solve one operating point a code (lna, loop, noise,
+mismatch, model) and the transient benches (function, startup, testmode)
+keep their run time. The loop bench solves two operating points a code,
+one for each AC injection, because ngspice solves one for every AC
+analysis of a nonlinear circuit (``noopac`` applies only to linear ones),
+and that is most of its time. The remaining lever is the operating point
+itself, where most iterations go to the replica loop closing during gmin
+stepping.

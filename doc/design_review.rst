@@ -409,3 +409,73 @@ part of P4 belong to the VGA channel, which is not built yet.
        channel.
      - startup bench (ramp_peak) for the LNA line; the VGA line is
        not built yet (signoff/pending, vga_channel)
+
+7 Review of the signed-off circuit and its benches
+==================================================
+
+The signed-off circuit of commit 80e3cb1 was reviewed by simulation:
+the earlier faults' cases, a supply dip, the window under mismatch, the
+process splits at both temperature ends, and the benches' run time. The
+table gives each case. W1 to W5 and W7 belong to the window and hold
+work and stand in signoff/pending until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - VDD and VLNA dipping to 1.4 V for 10 us at WIDTH 15, CUR 7 leave
+       I_REF above the hold's trip, and the LNA peaks 1.309 times on the
+       return at tt (1.587 at fast_cold).
+     - serious
+     - Not built yet.
+     - signoff/pending (review_w1)
+   * - W2
+     - The follower leaves RF_BIAS 1.0 to 1.2 mV from VG when the window
+       closes, and no bench runs the window with mismatch.
+     - serious
+     - Not built yet.
+     - signoff/pending (review_w2)
+   * - W3
+     - The follower and the pad buffer close loops of their own with no
+       margin row.
+     - serious
+     - Not built yet.
+     - signoff/pending (review_w3)
+   * - W4
+     - A width step up dips to 0.059 to 0.066 of the programmed current
+       for up to 2.3 us, and the datasheet gives the deep dip to the step
+       down.
+     - minor
+     - Not built yet.
+     - signoff/pending (review_w4)
+   * - W5
+     - The hold's VBPC port is unused, the ties' currents are not read,
+       the supply row is taken at TEST = 01, and three comments disagree
+       with their devices.
+     - minor
+     - Not built yet.
+     - signoff/pending (review_w5)
+   * - W6
+     - The clean-clone CI run of 80e3cb1 took 32 min 26 s on 8 cores,
+       and its benches' run times summed to 11,770 s.
+     - serious for CI
+     - The causes are in design notes, section 9: the replica loop's own
+       gain and the reference's start-up hold up Newton from scratch,
+       and the simulator's HSPICE compatibility mode made every DC sweep
+       point start from scratch. The sweeping decks now leave that mode
+       and continue each point from the last, and the dnl and pad benches
+       sweep their codes. Seeded starting points were tried and dropped.
+     - the summed run time of each CI run, in the closing note; still
+       above its 4,500 s target (signoff/pending, bench_time)
+   * - W7
+     - Wake-ups settle in 6.5 us at sf, 1.62 V, -40 C and 7.58 us at fs,
+       1.98 V, -40 C, crossings outside the five corners.
+     - serious
+     - Not built yet.
+     - signoff/pending (review_w7)

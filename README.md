@@ -103,7 +103,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | Path | Contents |
 |---|---|
 | ip/ | one leaf cell a file (espyn_ref, espyn_dist, espyn_replica, espyn_ota, espyn_settle, espyn_hold, espyn_mux) and espyn_top.spice |
-| benches/ | ngspice decks, the LNA load (lna_core.spice), the metered top (espyn_bench.spice), and the trim, model and yield command benches with their decks |
+| benches/ | ngspice decks, the LNA load (lna_core.spice), the metered top (espyn_bench.spice), the stub circuit that lets a DC sweep continue from point to point (continuation.spice, design notes section 9), and the trim, model and yield command benches with their decks |
 | espyn/ | the Python model (model.py), the production trim (trim.py), the block mismatch runs (sigmas.py) and the ngspice runner (spice.py) |
 | tools/ | plots.py, which makes the datasheet's plots from bench runs |
 | layout/ | espyn_ref.py, the klayout.db script that draws the reference |
