@@ -35,11 +35,10 @@ RWIDTH0   WS0     WIDTH0  1k
 RTEST1    ES1     TEST1   1k
 RTEST0    ES0     TEST0   1k
 
-* current code, swept below, one bit a source
-VCODE     CCODE   0       0
-BCUR2     CS2     0       V = {vdd}*(floor((v(ccode)+0.5)/4) - 2*floor((v(ccode)+0.5)/8))
-BCUR1     CS1     0       V = {vdd}*(floor((v(ccode)+0.5)/2) - 2*floor((v(ccode)+0.5)/4))
-BCUR0     CS0     0       V = {vdd}*(floor(v(ccode)+0.5) - 2*floor((v(ccode)+0.5)/2))
+* current code, stepped below
+VCUR2     CS2     0       0
+VCUR1     CS1     0       0
+VCUR0     CS0     0       0
 RCUR2     CS2     CUR2    1k
 RCUR1     CS1     CUR1    1k
 RCUR0     CS0     CUR0    1k
@@ -63,57 +62,63 @@ XLNA      VLNA 0 RF_BIAS CAS3 CAS2 CAS1 CAS0 lna_core
 RPAD      PAD     0       10Meg
 
 * KLU takes about a quarter less time an operating point than Sparse.
-* Direct Newton fails on the whole circuit from scratch, so the first
-* point starts with gmin stepping. The tight reltol lands each continued
-* sweep point as close to its root as a fresh operating point.
-.options noopiter klu reltol=1e-5
+* Direct Newton fails on the whole circuit from scratch, so each code
+* starts with gmin stepping. A DC sweep of the code continued from point
+* to point was faster, but needs a tight reltol, under which gmin
+* stepping failed at two slow mismatch samples (design notes, section 9).
+.options noopiter klu
 
 .control
 set num_threads=1
 
-* DC sweeps continue from point to point only outside the HSPICE
-* compatibility mode, which the kit needs while it is read, so the mode
-* is left once the circuit is in (design notes, section 8.8).
-set ngbehavior=a
-source benches/continuation.spice
-setcirc 2
-
 * Only the vectors read below are kept, because a plot of every node
 * costs about a quarter of each operating point.
-save i(v.xb.virep) i(v.xb.viref) v(x) v(xb.xota.vxref) v(rf_bias) v(xb.vg) v(ccode)
+save i(v.xb.virep) i(v.xb.viref) v(x) v(xb.xota.vxref) v(rf_bias) v(xb.vg)
+
+let supply = @vdd[dc]
+let current = vector(8)
+set failed = 0
+set previous = $curplot
 
 * ----------------------------------------------------------------------
 * Code sweep
 * ----------------------------------------------------------------------
-* Each code continues from the last, and a code that fails to falls
-* back to gmin stepping. Each point needs a live reference, X held at
+* Each point needs a new operating point, a live reference, X held at
 * VXREF from code 1 on, and RF_BIAS within 10 uV of VG. The last test
 * catches an operating point that fell back to a transient one, which
 * leaves RF_BIAS behind VG (R_ISO with C_D, 2 us).
-dc vcode 0 7 1
-set failed = 0
-if length(v(ccode)) < 8
-  echo "dnl: code sweep stopped early"
-  quit 1
-end
-let current = i(v.xb.virep)
 let code = 0
 while code < 8
-  let measured = i(v.xb.virep)[code]
-  let reference = i(v.xb.viref)[code]
-  let regulation = abs(v(x)[code] - v(xb.xota.vxref)[code])
-  if code = 0
-    let regulation = 0
-  end
-  let lag = abs(v(rf_bias)[code] - v(xb.vg)[code])
-  let irep_ua = 1e6*measured
-  let iref_ua = 1e6*reference
-  let xcode = v(x)[code]
-  echo "code $&code: irep $&irep_ua uA, iref $&iref_ua uA, x $&xcode V, x off $&regulation V, rf_bias off $&lag V"
-  if reference < 1e-6 or regulation > 0.05 or lag > 1e-5
-    echo "dnl: dead reference, loop out of regulation or RF_BIAS unsettled at CUR=$&code"
+  let bit2 = floor(code/4)
+  let bit1 = floor(code/2) - 2*bit2
+  let bit0 = code - 2*floor(code/2)
+  alter VCUR2 dc=bit2*supply
+  alter VCUR1 dc=bit1*supply
+  alter VCUR0 dc=bit0*supply
+  op
+  strcmp same $curplot $previous
+  if $same = 0
+    echo "dnl: no operating point at CUR=$&code"
     let count = $failed + 1
     set failed = "$&count"
+  else
+    set previous = $curplot
+    let measured = i(v.xb.virep)
+    let reference = i(v.xb.viref)
+    let current[code] = measured
+    let regulation = abs(v(x) - v(xb.xota.vxref))
+    if code = 0
+      let regulation = 0
+    end
+    let lag = abs(v(rf_bias) - v(xb.vg))
+    let irep_ua = 1e6*measured
+    let iref_ua = 1e6*reference
+    echo "code $&code: irep $&irep_ua uA, iref $&iref_ua uA, x $&v(x) V, x off $&regulation V, rf_bias off $&lag V"
+    if reference < 1e-6 or regulation > 0.05 or lag > 1e-5
+      echo "dnl: dead reference, loop out of regulation or RF_BIAS unsettled at CUR=$&code"
+      let count = $failed + 1
+      set failed = "$&count"
+    end
   end
   let code = code + 1
 end

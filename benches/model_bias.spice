@@ -43,6 +43,13 @@ set noaskquit
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+
+* DC sweeps continue from point to point only outside the HSPICE
+* compatibility mode, which the kit needs while it is read, so the mode
+* is left once the circuit is in (design notes, section 9).
+set ngbehavior=a
+source benches/continuation.spice
+setcirc 2
 let supply = @vdd[dc]
 
 * ----------------------------------------------------------------------
@@ -80,7 +87,11 @@ foreach current @CURRENTS@
   let vxref = v(xota.vxref)
   let reference = i(viref)
   echo "drain_reference $current $&vxref $&reference"
+  * The tight reltol lands each continued sweep point as close to its
+  * root as a fresh operating point, and holds for the sweep alone.
+  option reltol=1e-5
   dc voff 0.3 1.1 0.2
+  option reltol=1e-3
   let leg = i(vleg)
   let drain = v(x)
   let drain_reference = v(xota.vxref)

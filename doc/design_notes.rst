@@ -1748,8 +1748,7 @@ Each change keeps every case, code, corner and sample. The times are
 runs of one bench at tt with ``signoff sim ... -j 1`` on the commit
 before the changes and after them, with other runs sharing the machine,
 so they are indications. The figures printed at tt were the same to the
-last digit printed, except the DNL at tt, 6.3789e-6 against 6.3788e-6
-LSB.
+last digit printed.
 
 .. list-table::
    :header-rows: 1
@@ -1759,10 +1758,9 @@ LSB.
      - Before (s)
      - After (s)
    * - dnl
-     - one DC sweep of the current code, continued, in place of eight
-       operating points; gmin stepping from the start
+     - gmin stepping from the start of each operating point
      - 10.3
-     - 7.3
+     - 8.6
    * - pad
      - one DC sweep of the trim code, continued, in place of 32
        operating points
@@ -1779,6 +1777,11 @@ LSB.
        stepping from the start in the distribution deck
      - 164
      - 86
+   * - model, and the yield bench's bias deck
+     - the sweeps of the drain offset continued, with reltol 1e-5 set for
+       the sweeps alone; the model bench's bias deck took 9 s and 5 s
+     - 45
+     - 38
    * - supply_split
      - the VLNA sweeps continued (12 of 16 points still step gmin)
      - 22
@@ -1811,6 +1814,17 @@ Nodesets from a seed point
    window's edge detector (STB, EDGE) and at the CAS lines, and the lna
    bench took 197 s against 106 and the loop bench 477 s against 377. The
    seeds were dropped.
+
+A continued sweep in the dnl bench
+   One DC sweep of the current code, continued from point to point with
+   reltol 1e-5, took the dnl bench from 10.3 to 7.3 s at tt. In the
+   clean-clone CI run of 16d5c9c two of its 100 runs (slow, samples 8 and
+   16) found no operating point at CUR = 1: the continued point
+   failed, and gmin stepping, which converges there at the default
+   reltol, failed at 1e-5, so the point fell back to a transient one and
+   the bench's RF_BIAS test stopped the run (RF_BIAS 143 mV off VG). The
+   dnl bench went back to one operating point a code. The other sweeping
+   decks passed at every corner and sample in that run.
 
 Continuing across code steps
    With the compatibility mode left, per-width sweeps of the current code
