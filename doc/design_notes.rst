@@ -1844,6 +1844,17 @@ Solver options
 9.4 Where the time stays
 ------------------------
 
+The clean-clone CI run of 5d6a69a (empty HOME, eight cores) was green in
+20 min 10 s, against 32 min 26 s for 80e3cb1. Its run folders' file
+times (last file written less first, a run folder each) sum to 7,645 s
+for the whole circuit and 421 s for the drawn reference, 8,066 s in all
+against 11,770 s, still above the 4,500 s target. The largest benches
+were loop 1,638 s, noise 1,011, dnl 756, function 707, trim 697, lna
+507, yield 483 and startup 457. Of its 331 values, 329 equal those of a
+run of 80e3cb1 on the same machine to the last digit printed. The model
+row at slow_hot moved from 0.0419018 to 0.0419049% and one pad_mismatch
+sample from 0.0873878 to 0.087389%, both by less than 1e-4 of the value.
+
 The benches that solve one operating point a code (lna, loop, noise,
 mismatch, model) and the transient benches (function, startup, testmode)
 keep their run time. The loop bench solves two operating points a code,
