@@ -1783,9 +1783,10 @@ last digit printed.
      - 45
      - 38
    * - supply_split
-     - the VLNA sweeps continued (12 of 16 points still step gmin)
-     - 22
-     - 19
+     - the VLNA sweeps continued (12 of 16 points still step gmin at
+       tt, so the tt run is no faster)
+     - 18
+     - 18
    * - psrr
      - the AC analysis keeps its own operating point
        (``keepopinfo``), so the bench solves none before it
