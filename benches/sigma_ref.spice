@@ -40,7 +40,7 @@ RTRIM0    TS0     TRIM0   1k
 set num_threads=1
 * DC sweeps continue from point to point only outside the HSPICE
 * compatibility mode, which the kit needs while it is read, so the mode
-* is left once the circuit is in (design notes, section 8.8).
+* is left once the circuit is in (design notes, section 9).
 set ngbehavior=a
 source benches/continuation.spice
 setcirc 2

@@ -13,16 +13,14 @@
 * Direct Newton fails on the whole circuit and costs about 1 s an
 * operating point before gmin stepping takes over, so start with it.
 * KLU takes about a quarter less time an operating point than Sparse.
-* The tight reltol lands each continued sweep point as close to its root
-* as a fresh operating point.
-.options noopiter klu reltol=1e-5
+.options noopiter klu
 
 .control
 set num_threads=1
 
 * DC sweeps continue from point to point only outside the HSPICE
 * compatibility mode, which the kit needs while it is read, so the mode
-* is left once the circuit is in (design notes, section 8.8).
+* is left once the circuit is in (design notes, section 9).
 set ngbehavior=a
 source benches/continuation.spice
 setcirc 2
@@ -37,7 +35,12 @@ let trimmed = @TRIMMED@
 * most points converge from the last in a few iterations, where a fresh
 * operating point takes several hundred. Where several trim bits turn
 * at once the point falls back to gmin stepping.
+* The tight reltol lands each continued point as close to its root as a
+* fresh operating point, and holds for the sweep alone, because gmin
+* stepping can fail under it where it converges at the default.
+option reltol=1e-5
 dc vtrimcode 0 31 1
+option reltol=1e-3
 if length(v(tcode)) < 32
   echo "trim_measure: code sweep stopped early"
   quit 1
