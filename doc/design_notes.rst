@@ -1737,7 +1737,9 @@ The sweep itself
    circuit already read, then goes back to its own circuit. A continued
    point stops as soon as Newton's update is inside reltol, where a point
    from scratch ends well inside it, so the decks that sweep set reltol to
-   1e-5. On the replica finger sweep of the yield bench the largest
+   1e-5, for the sweep alone where the deck also solves operating points
+   (trim_measure, model_bias), because gmin stepping can fail under it
+   where it converges at the default (section 9.3). On the replica finger sweep of the yield bench the largest
    current moved by 9.6e-4 of its value at the default reltol and by
    1.9e-7 at 1e-5.
 
