@@ -1721,9 +1721,9 @@ Nodes held by leakage
    mV, QU0 to QU3 by 0.05 mV) and three stacks in the window (FN, SWM,
    C0F). Every branch current agrees to 1e-8. These nodes have a DC level,
    set by the leakage of the two off devices, as in any static CMOS gate,
-   and they cost no iterations: tying the OTA's enable (the gate of both
-   DN devices) to its level gave 459 iterations against 416. They are
-   left as drawn.
+   and nothing shows that they cost iterations: tying the OTA's enable,
+   which that NOR3 drives through a second gate, to its level gave 459
+   iterations against 416. They are left as drawn.
 
 The sweep itself
    A DC sweep ran a full operating point at every point, even when the
