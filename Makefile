@@ -42,8 +42,8 @@ tt: layout
 # Datasheet plots
 # ----------------------------------------------------------------------
 # The loop bench runs at every corner to find the lowest margin, which
-# took 21 of the 33 minutes that this target needed on two cores for
-# 414a3ea, with a CI run sharing the machine.
+# took 14 of the 20 minutes that this target needed for b45c706, two
+# benches at a time.
 plots: layout
 	$(PYTHON) tools/plots.py
 
