@@ -128,11 +128,10 @@ are the five of the specification.
 The table below gives every row of the specification with its limit and
 the worst, typical (tt) and best figure over the five corners. It is
 written by tools/tables.py from the values of one CI run: ``.ci/run``
-on a clean clone of commit 5d6a69a (24 December 2026), whose
+on a clean clone of commit bf0e090 (24 December 2026), whose
 ``signoff run`` gave SIGNOFF PASS on both configurations. The tables
 it gives equal those of the earlier run of 73225b1 to the last digit
-printed. The commits after it change only documents and the pending
-list. The
+printed. The commits after it change only documents. The
 reference espyn_ref is drawn and every bench simulates its extraction
 (capacitance only). The other six cells are schematic with junction
 areas and estimated wire loads. The source column says "extracted" for

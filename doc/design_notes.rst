@@ -1857,6 +1857,9 @@ were loop 1,638 s, noise 1,011, dnl 756, function 707, trim 697, lna
 run of 80e3cb1 on the same machine to the last digit printed. The model
 row at slow_hot moved from 0.0419018 to 0.0419049% and one pad_mismatch
 sample from 0.0873878 to 0.087389%, both by less than 1e-4 of the value.
+The run of bf0e090, with the trim sweep's reltol kept to the sweep and
+the plots redrawn, took 19 min 46 s and 7,861 s summed (7,452 s and
+409 s), with the same 331 values.
 
 The benches that solve one operating point a code (lna, loop, noise,
 mismatch, model) and the transient benches (function, startup, testmode)

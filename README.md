@@ -40,7 +40,7 @@ The top cell espyn_top (ip/espyn_top.spice) has the ports below. Codes are stati
 
 ## 3 Results
 
-The table follows section 5 (Electrical characteristics) of the Espyn datasheet, with the same figures, and tools/tables.py writes both from the values of one CI run: `.ci/run` on a clean clone of commit 5d6a69a (24 December 2026), whose `signoff run` gave SIGNOFF PASS on both configurations. The tables it gives equal those of the earlier run of 73225b1 to the last digit printed. The commits after it change only documents and the pending list. The reference espyn_ref is drawn, and every bench simulates its extraction (capacitance only). The other six cells are schematic, with junction areas and estimated wire loads. In the source column, "extracted" means the drawn reference alone in signoff/espyn_ref.toml, "schematic" the whole circuit with the extracted reference, and "model" the Python model. Where a bench runs several cases or samples at a corner, the corner stands for its worst one, and the worst figure names its corner; a printed row with no limit gives the span of its values. Project rows are marked (P) and stretch rows, which gate nothing, (S). The datasheet's section 6 gives the dynamic rows at each corner.
+The table follows section 5 (Electrical characteristics) of the Espyn datasheet, with the same figures, and tools/tables.py writes both from the values of one CI run: `.ci/run` on a clean clone of commit bf0e090 (24 December 2026), whose `signoff run` gave SIGNOFF PASS on both configurations. The tables it gives equal those of the earlier run of 73225b1 to the last digit printed. The commits after it change only documents. The reference espyn_ref is drawn, and every bench simulates its extraction (capacitance only). The other six cells are schematic, with junction areas and estimated wire loads. In the source column, "extracted" means the drawn reference alone in signoff/espyn_ref.toml, "schematic" the whole circuit with the extracted reference, and "model" the Python model. Where a bench runs several cases or samples at a corner, the corner stands for its worst one, and the worst figure names its corner; a printed row with no limit gives the span of its values. Project rows are marked (P) and stretch rows, which gate nothing, (S). The datasheet's section 6 gives the dynamic rows at each corner.
 
 <!-- results table -->
 | Row | Limit | Worst | Typical (tt) | Best | Unit | Source |
