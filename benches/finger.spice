@@ -31,6 +31,17 @@ RLS       LSR     0       sky130_fd_pr__res_generic_m5 w=10 l=436
 .control
 set noaskquit
 
+* DC sweeps continue from point to point only outside the HSPICE
+* compatibility mode, which the kit needs while it is read, so the mode
+* is left once the circuit is in (design notes, section 9). A continued
+* point stops once Newton's update is inside reltol; at 1e-5 the larger
+* currents stood up to 1e-5 of their value off a fresh operating point,
+* and at 1e-7 within 2e-7, as two fresh solutions agree.
+set ngbehavior=a
+source benches/continuation.spice
+setcirc 2
+option reltol=1e-7
+
 * ----------------------------------------------------------------------
 * VG sweep
 * ----------------------------------------------------------------------

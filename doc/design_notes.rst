@@ -1789,6 +1789,13 @@ last digit printed.
        tt, so the tt run is no faster)
      - 18
      - 18
+   * - model and yield (finger deck), finger
+     - the VG sweeps continued, with reltol 1e-7 for the sweep; at
+       fast_cold the model bench's finger deck took 56 s in CI and 1.3 s
+       alone after, and the yield bench took 136 s in CI and 88 s alone
+       after, with the same figures to the last digit printed
+     - 39 (model)
+     - 34 (model)
    * - psrr
      - the AC analysis keeps its own operating point
        (``keepopinfo``), so the bench solves none before it
@@ -1843,6 +1850,60 @@ A quasi-static transient
 Solver options
    gmin factors of 3 to 100, itl2 of 10 to 200, spice3-style gmin steps
    and node damping gave 516 to 958 iterations against 569.
+
+Tolerance of a continued point
+   On the model bench's finger deck at fast_cold a continued sweep at
+   reltol 1e-5 left the larger currents (VG above 1 V) up to 1e-5 of
+   their value off a fresh operating point; vntol 1e-9 and abstol 1e-15
+   changed nothing, and reltol 1e-7 brought them within 2e-7, as close as
+   two fresh solutions at 1e-3 and 1e-5 agree. The finger decks use 1e-7.
+   The decks of section 9.2 that sweep the whole circuit keep 1e-5,
+   because gmin stepping fails under a tighter one.
+
+KLU in the transient benches
+   The function bench at tt took 83 s with KLU against 109 s with Sparse,
+   with the same number of time points, but settle_us moved from 1.7 to
+   2.95 us and error_pct from 1.44667 to 1.49138%: the two solvers round
+   differently, the step sequence follows, and the settling time is read
+   where a decaying error last crosses 3%. The transient decks stay on
+   Sparse.
+
+Source stepping
+   With gmin stepping off (gminsteps 0) the operating point at WIDTH 15,
+   CUR 7, tt came from source stepping, 3300 iterations, at 1.594 mA
+   against 2.162 mA: the whole circuit has more than one operating point
+   along that path. gmin stepping stays first.
+
+Where gmin stepping spends its iterations
+   Solving at a fixed gshunt from scratch (WIDTH 15, CUR 7, tt) took 100
+   iterations down to 1 uS, 125 down to 0.7 uS, 312 at 0.65 uS and 444 at
+   0.5 uS, and 569 down to the default gmin. Between 0.7 and 0.65 uS the
+   OTA's load mirror (NDIODE) turns on and VG rises from 0.34 to 0.70 V,
+   so most of the iterations go to the replica loop taking hold, as
+   section 9.1 found with stubs.
+
+Nodesets on a few nodes
+   Nodesets at the tt solution on the OTA's NDIODE and NREF, with or
+   without VG, X, IREF and VBP, left direct Newton failing at every code
+   (the operating points took 670 to 710 iterations). The 68 nodes of the
+   OTA and of the reference, without the code-dependent VG, X and
+   RF_BIAS, let it converge in 39 to 53 iterations at three of five codes,
+   but each fixed-point iteration then cost about 10 ms against 0.7 ms,
+   because ngspice clears each nodeset's row against every node, and
+   the other codes fell back to gmin stepping.
+
+Continuation at the fast corners
+   At fast, 27 C, the trim bench's 32-code sweep fell back to gmin
+   stepping at all 31 continued points, at reltol 1e-5, 1e-4 and 1e-3 and
+   with itl2 200, where tt falls back at 6. A sweep of a source that
+   drives nothing fell back at 2 of 10 points. Holding the OTA's twelve
+   analog nodes at their solved voltages through 1 ohm each brought the
+   code sweep to 4 fallbacks; holding its logic nodes, the window's, the
+   hold's, the mux's, the distribution's or any one OTA node did not (CG
+   alone gave 19, SLOW alone 14). The closed replica loop at that corner
+   is what stops Newton from continuing, as it is what makes gmin
+   stepping slow. No hold was kept, since the code sweep must see the
+   loop as built.
 
 9.4 Where the time stays
 ------------------------
