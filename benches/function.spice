@@ -162,7 +162,9 @@ echo "step_peak = $&peakworst"
 * mean of its last 2 us). A step to CUR 0 has no final value to speak
 * of, so its band is 3% of the value programmed before the step. The dip
 * is the lowest current against the smaller programmed value, in holds
-* whose codes are nonzero on both sides. The peak repeats the one above
+* whose codes are nonzero on both sides, worst over all of them and
+* apart for the edges that raise the width code and those that lower it,
+* read 50 ns either side of the edge. The peak repeats the one above
 * over every hold, the 12 us holds included.
 set holdplot = $curplot
 setplot new
@@ -185,11 +187,18 @@ let t = vector(points)*10n
 setscale t
 let raw = interpolate({$holdplot}.ilna)
 let ref = interpolate({$holdplot}.iref)
+let high = vecmax({$holdplot}.v(pw3))/2
+let code = 8*(interpolate({$holdplot}.v(pw3)) gt high)
+let code = code + 4*(interpolate({$holdplot}.v(pw2)) gt high)
+let code = code + 2*(interpolate({$holdplot}.v(pw1)) gt high)
+let code = code + (interpolate({$holdplot}.v(pw0)) gt high)
 let total = integ(raw)
 let last = length(total) - 1
 let smooth = (total[20, last] - total[0, last - 20])/200n
 let settleworst = 0
 let dipworst = 999
+let dipup = 999
+let dipdown = 999
 let peakworst = 0
 let k = 0
 while k < length(starts)
@@ -227,20 +236,30 @@ while k < length(starts)
       let smaller = after[k]
     end
     let dip = vecmin(window)/(30*smaller*reference)
-    echo "hold $&k from $&begin s: dip $&dip of programmed"
+    let wbefore = code[first - 5]
+    let wafter = code[first + 5]
+    echo "hold $&k from $&begin s: dip $&dip of programmed, WIDTH $&wbefore to $&wafter"
     if dip < dipworst
       let dipworst = dip
+    end
+    if wafter > wbefore and dip < dipup
+      let dipup = dip
+    end
+    if wafter < wbefore and dip < dipdown
+      let dipdown = dip
     end
   end
   let k = k + 1
 end
-if dipworst > 998
-  echo "function: no hold for the dip"
+if dipworst > 998 or dipup > 998 or dipdown > 998
+  echo "function: no hold for the dip, or none with the width raised or lowered"
   quit 1
 end
 echo "settle_us = $&settleworst"
 echo "step_peak = $&peakworst"
 echo "step_dip = $&dipworst"
+echo "step_dip_width_up = $&dipup"
+echo "step_dip_width_down = $&dipdown"
 setplot $holdplot
 destroy $gridplot
 

@@ -55,10 +55,13 @@ RTEST0    TEST0S  TEST0   1k
 * ----------------------------------------------------------------------
 XBENCH    VDD 0 VLNA TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 WIDTH3 WIDTH2 WIDTH1 WIDTH0
 +         CUR2 CUR1 CUR0 TEST1 TEST0 RF_BIAS CAS3 CAS2 CAS1 CAS0 PAD X X espyn_bench
-* In DC no code edge exists, so WIN is low. This tie holds it there,
+* In DC no code edge exists, so WIN is low. This tie holds WINB, the
+* input of WIN's driver, at VDD, so WIN's own driver holds it low,
 * because with the window's timers free gmin and source stepping can
-* find no operating point and fall back to a transient one.
-RWINTIE   xbench.win 0 1
+* find no operating point and fall back to a transient one. A tie on
+* WIN itself took the driver's off leakage (9 nA at 85 C), where this
+* one carries only what the window logic drives into WINB.
+RWINTIE   xbench.xsettle.winb VDD 1
 * In DC the hold-over has also run out, so its timer sits at VDD. This
 * tie holds it there, which keeps the follower off through gmin stepping
 * and cuts an operating point's iterations by about 2.5 (design notes,
@@ -72,12 +75,13 @@ set noaskquit
 
 * Each operating point keeps only these vectors, because a plot of every
 * node cost about a quarter of the bench time.
-save i(vlna) i(v.xbench.vivlna) i(v.xbench.viref) v(x) v(xbench.xota.vxref) v(rf_bias) v(xbench.vg) v(vdd)
+save i(vlna) i(v.xbench.vivlna) i(v.xbench.viref) v(x) v(xbench.xota.vxref) v(rf_bias) v(xbench.vg) v(vdd) v(xbench.xsettle.winb) v(xbench.xsettle.rtail)
 let supply = @vdd[dc]
 set supply = "$&supply"
 set worst = 0
 set worstoff = 0
 set failed = 0
+set tieworst = 0
 set previous = $curplot
 echo "# columns width current ilna iref" > lna_points.dat
 
@@ -112,6 +116,15 @@ foreach current 0 1 2 3 4 5 6 7
       set failed = "$&count"
     else
       set previous = $curplot
+      * current in the window and hold-over ties (1 ohm each), in nA
+      let tie = 1e9*vecmax(abs(v(vdd) - v(xbench.xsettle.winb)))
+      let tiehold = 1e9*vecmax(abs(v(vdd) - v(xbench.xsettle.rtail)))
+      if tiehold > tie
+        let tie = tiehold
+      end
+      if tie > $tieworst
+        set tieworst = "$&tie"
+      end
       let ilna = -i(vlna) - i(v.xbench.vivlna)
       let iref = i(v.xbench.viref)
       if $current > 0
@@ -146,6 +159,13 @@ end
 * ----------------------------------------------------------------------
 if $failed > 0
   echo "lna: $failed operating points failed, no figures"
+  quit 1
+end
+* A window or hold-over timer driven at DC would push current into
+* its tie, which must carry none.
+echo "tie_na = $tieworst"
+if $tieworst > 1
+  echo "lna: a tie carries $tieworst nA, over 1 nA: the window or its hold-over timer is driven at DC"
   quit 1
 end
 echo "bias_error_pct = $worst"

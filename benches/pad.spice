@@ -50,10 +50,13 @@ RTRIM0    TS0     TRIM0   1k
 * SENSE tied to X
 XB        VDD 0 VLNA TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 WIDTH3 WIDTH2 WIDTH1 WIDTH0
 +         CUR2 CUR1 CUR0 TEST1 TEST0 RF_BIAS CAS3 CAS2 CAS1 CAS0 PAD X X espyn_bench
-* In DC no code edge exists, so WIN is low. This tie holds it there,
+* In DC no code edge exists, so WIN is low. This tie holds WINB, the
+* input of WIN's driver, at VDD, so WIN's own driver holds it low,
 * because with the window's timers free gmin and source stepping can
-* find no operating point and fall back to a transient one.
-RWINTIE   xb.win 0 1
+* find no operating point and fall back to a transient one. A tie on
+* WIN itself took the driver's off leakage (9 nA at 85 C), where this
+* one carries only what the window logic drives into WINB.
+RWINTIE   xb.xsettle.winb VDD 1
 * In DC the hold-over has also run out, so its timer sits at VDD. This
 * tie holds it there, which keeps the follower off through gmin stepping
 * and cuts an operating point's iterations by about 2.5 (design notes,
@@ -84,7 +87,7 @@ setcirc 2
 
 * Only the vectors read below are kept, because a plot of every node
 * costs about a quarter of each operating point.
-save i(vtester) i(v.xb.viref) v(x) v(xb.xota.vxref) v(rf_bias) v(xb.vg) v(xb.iref) v(xb.icopy) v(tcode)
+save i(vtester) i(v.xb.viref) v(x) v(xb.xota.vxref) v(rf_bias) v(xb.vg) v(xb.iref) v(xb.icopy) v(tcode) v(vdd) v(xb.xsettle.winb) v(xb.xsettle.rtail)
 
 * ----------------------------------------------------------------------
 * Trim sweep
@@ -98,9 +101,19 @@ save i(vtester) i(v.xb.viref) v(x) v(xb.xota.vxref) v(rf_bias) v(xb.vg) v(xb.ire
 dc vcode 0 31 1
 let worst = 0
 set failed = 0
+set tieworst = 0
 if length(v(tcode)) < 32
   echo "pad: trim sweep stopped early"
   quit 1
+end
+* current in the window and hold-over ties (1 ohm each), in nA
+let tie = 1e9*vecmax(abs(v(vdd) - v(xb.xsettle.winb)))
+let tiehold = 1e9*vecmax(abs(v(vdd) - v(xb.xsettle.rtail)))
+if tiehold > tie
+  let tie = tiehold
+end
+if tie > $tieworst
+  set tieworst = "$&tie"
 end
 let code = 0
 while code < 32
@@ -131,6 +144,13 @@ end
 * ----------------------------------------------------------------------
 if $failed > 0
   echo "pad: $failed operating points failed, no figure"
+  quit 1
+end
+* A window or hold-over timer driven at DC would push current into
+* its tie, which must carry none.
+echo "tie_na = $tieworst"
+if $tieworst > 1
+  echo "pad: a tie carries $tieworst nA, over 1 nA: the window or its hold-over timer is driven at DC"
   quit 1
 end
 echo "pad_error_pct = $&worst"

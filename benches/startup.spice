@@ -45,11 +45,12 @@ XB        VDD 0 VLNA TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 WIDTH3 WIDTH2 WIDTH1 WIDTH0
 XLNA      VLNA    0       RF_BIAS CAS3 CAS2 CAS1 CAS0 lna_core
 
 * The operating point only gives the programmed current. In DC no code
-* edge exists, so WIN is low, and RWINTIE ties it there for the operating
-* point, because with the window's timers free gmin and source stepping
+* edge exists, so WIN is low, and RWINTIE holds it there for the
+* operating point through a tie of WINB, the input of WIN's driver, to
+* VDD, because with the window's timers free gmin and source stepping
 * can find no operating point, and the transient one that ngspice falls
 * back to can hold the reference at zero. The ramp lifts both ties.
-RWINTIE   xb.win  0       1
+RWINTIE   xb.xsettle.winb  VDD       1
 * In DC the hold-over has also run out, so its timer sits at VDD. This
 * tie holds it there, which keeps the follower off through gmin stepping
 * and cuts an operating point's iterations by about 2.5 (design notes,
@@ -57,7 +58,8 @@ RWINTIE   xb.win  0       1
 RTLTIE    xb.xsettle.rtail VDD 1
 
 .control
-save i(vlna) i(v.xb.vivlna) i(v.xb.viref) v(pvdd) v(pramp) v(vdd)
+save i(vlna) i(v.xb.vivlna) i(v.xb.viref) v(pvdd) v(pramp) v(vdd) v(xb.xsettle.winb) v(xb.xsettle.rtail)
+set tieworst = 0
 
 * programmed current from the settled operating point
 op
@@ -80,6 +82,22 @@ if iref_op < 5e-6
 end
 let iprog = 50 * 0.6 * 7 * iref_op
 set iprog = $&iprog
+* current in the window and hold-over ties (1 ohm each), in nA
+let tie = 1e9*vecmax(abs(v(vdd) - v(xb.xsettle.winb)))
+let tiehold = 1e9*vecmax(abs(v(vdd) - v(xb.xsettle.rtail)))
+if tiehold > tie
+  let tie = tiehold
+end
+if tie > $tieworst
+  set tieworst = "$&tie"
+end
+* A window or hold-over timer driven at DC would push current into
+* its tie, which must carry none.
+echo "tie_na = $tieworst"
+if $tieworst > 1
+  echo "startup: a tie carries $tieworst nA, over 1 nA: the window or its hold-over timer is driven at DC"
+  quit 1
+end
 
 * ramp from every node at zero, with WIN free
 alter rwintie = 1e12

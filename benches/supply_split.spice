@@ -57,10 +57,13 @@ RTEST0    TEST0S  TEST0   1k
 * ----------------------------------------------------------------------
 XBENCH    VDD 0 VLNA TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 WIDTH3 WIDTH2 WIDTH1 WIDTH0
 +         CUR2 CUR1 CUR0 TEST1 TEST0 RF_BIAS CAS3 CAS2 CAS1 CAS0 PAD X X espyn_bench
-* In DC no code edge exists, so WIN is low. This tie holds it there,
+* In DC no code edge exists, so WIN is low. This tie holds WINB, the
+* input of WIN's driver, at VDD, so WIN's own driver holds it low,
 * because with the window's timers free gmin and source stepping can
-* find no operating point and fall back to a transient one.
-RWINTIE   xbench.win 0 1
+* find no operating point and fall back to a transient one. A tie on
+* WIN itself took the driver's off leakage (9 nA at 85 C), where this
+* one carries only what the window logic drives into WINB.
+RWINTIE   xbench.xsettle.winb VDD 1
 * In DC the hold-over has also run out, so its timer sits at VDD. This
 * tie holds it there, which keeps the follower off through gmin stepping
 * and cuts an operating point's iterations by about 2.5 (design notes,
@@ -81,6 +84,7 @@ setcirc 2
 let supply = @vdd[dc]
 set failed = 0
 set worst = 0
+set tieworst = 0
 
 * ----------------------------------------------------------------------
 * LNA supply sweep at four codes
@@ -117,6 +121,15 @@ foreach width 0 15
       let regulation = vecmax(abs(v(x) - v(xbench.xota.vxref)))
       let lag = vecmax(abs(v(rf_bias) - v(xbench.vg)))
       let iref = vecmin(i(v.xbench.viref))
+      * current in the window and hold-over ties (1 ohm each), in nA
+      let tie = 1e9*vecmax(abs(v(vdd) - v(xbench.xsettle.winb)))
+      let tiehold = 1e9*vecmax(abs(v(vdd) - v(xbench.xsettle.rtail)))
+      if tiehold > tie
+        let tie = tiehold
+      end
+      if tie > $tieworst
+        set tieworst = "$&tie"
+      end
       if regulation > 0.05 or lag > 1e-5 or iref < 1u
         echo "supply_split: no reference, loop out of regulation or RF_BIAS unsettled at WIDTH=$width CUR=$current"
         let count = $failed + 1
@@ -150,6 +163,70 @@ if $failed > 0
   quit 1
 end
 echo "split_error_pct = $worst"
+
+* ----------------------------------------------------------------------
+* VLNA step at WIDTH 15, CUR 7
+* ----------------------------------------------------------------------
+* VLNA steps from VDD - 100 mV to VDD + 50 mV in 1 us, from 1 us on. No
+* code edge comes with it, so the window stays shut and WIN and the
+* hold-over timer keep their ties. The settling time runs from the
+* start of the step to the last 10 ns sample outside 3% of the final
+* current (the mean of the last 2 us), on the current averaged over
+* 200 ns, which removes the coils' ringing, as in the function bench.
+alter vwidth3 dc = supply
+alter vwidth2 dc = supply
+alter vwidth1 dc = supply
+alter vwidth0 dc = supply
+alter vcur2 dc = supply
+alter vcur1 dc = supply
+alter vcur0 dc = supply
+let start = supply - 0.1
+let finish = supply + 0.05
+alter @vlna[pwl] = [ 0 $&start 1u $&start 2u $&finish 20u $&finish ]
+save i(vlna) i(v.xbench.vivlna) v(xbench.xsettle.winb) v(xbench.xsettle.rtail) v(vdd)
+tran 10n 20u
+let tlast = time[length(time) - 1]
+if tlast < 19.99u
+  echo "supply_split: VLNA step stopped at $&tlast s, no figure"
+  quit 1
+end
+let ilna = -i(vlna) - i(v.xbench.vivlna)
+* current in the window and hold-over ties (1 ohm each), in nA
+let tie = 1e9*vecmax(abs(v(vdd) - v(xbench.xsettle.winb)))
+let tiehold = 1e9*vecmax(abs(v(vdd) - v(xbench.xsettle.rtail)))
+if tiehold > tie
+  let tie = tiehold
+end
+if tie > $tieworst
+  set tieworst = "$&tie"
+end
+* A window or hold-over timer driven at DC would push current into
+* its tie, which must carry none.
+echo "tie_na = $tieworst"
+if $tieworst > 1
+  echo "supply_split: a tie carries $tieworst nA, over 1 nA: the window or its hold-over timer is driven at DC"
+  quit 1
+end
+set stepplot = $curplot
+setplot new
+set gridplot = $curplot
+let t = vector(2001)*10n
+setscale t
+let raw = interpolate({$stepplot}.ilna)
+let total = integ(raw)
+let last = length(total) - 1
+let smooth = (total[20, last] - total[0, last - 20])/200n
+let ending = mean(raw[1800, 2000])
+if ending < 1m
+  echo "supply_split: LNA not biased after the VLNA step"
+  quit 1
+end
+let window = smooth[90, last - 20]
+let since = t[100, last - 10] - t[100]
+let settle = 1e6*vecmax((abs(window - ending) gt 0.03*ending)*since)
+let peak = vecmax(abs(window/ending - 1))*100
+echo "VLNA step: final $&ending A, largest error $&peak %"
+echo "vlna_step_settle_us = $&settle"
 .endc
 
 .end

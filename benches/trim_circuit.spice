@@ -53,10 +53,13 @@ RTEST0    ES0     TEST0   1k
 * ----------------------------------------------------------------------
 XB        VDD 0 VLNA TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 WIDTH3 WIDTH2 WIDTH1 WIDTH0
 +         CUR2 CUR1 CUR0 TEST1 TEST0 RF_BIAS CAS3 CAS2 CAS1 CAS0 PAD X X espyn_bench
-* In DC no code edge exists, so WIN is low. This tie holds it there,
+* In DC no code edge exists, so WIN is low. This tie holds WINB, the
+* input of WIN's driver, at VDD, so WIN's own driver holds it low,
 * because with the window's timers free gmin and source stepping can
-* find no operating point and fall back to a transient one.
-RWINTIE   xb.win 0 1
+* find no operating point and fall back to a transient one. A tie on
+* WIN itself took the driver's off leakage (9 nA at 85 C), where this
+* one carries only what the window logic drives into WINB.
+RWINTIE   xb.xsettle.winb VDD 1
 * In DC the hold-over has also run out, so its timer sits at VDD. This
 * tie holds it there, which keeps the follower off through gmin stepping
 * and cuts an operating point's iterations by about 2.5 (design notes,

@@ -24,7 +24,8 @@ set num_threads=1
 set ngbehavior=a
 source benches/continuation.spice
 setcirc 2
-save i(v.xb.viref) i(vlna) i(v.xb.vivlna)
+save i(v.xb.viref) i(vlna) i(v.xb.vivlna) v(vdd) v(xb.xsettle.winb) v(xb.xsettle.rtail)
+set tieworst = 0
 let supply = @vdd[dc]
 let trimmed = @TRIMMED@
 
@@ -44,6 +45,15 @@ option reltol=1e-3
 if length(v(tcode)) < 32
   echo "trim_measure: code sweep stopped early"
   quit 1
+end
+* current in the window and hold-over ties (1 ohm each), in nA
+let tie = 1e9*vecmax(abs(v(vdd) - v(xb.xsettle.winb)))
+let tiehold = 1e9*vecmax(abs(v(vdd) - v(xb.xsettle.rtail)))
+if tiehold > tie
+  let tie = tiehold
+end
+if tie > $tieworst
+  set tieworst = "$&tie"
 end
 let reference = i(v.xb.viref)
 let code = 0
@@ -70,9 +80,25 @@ foreach width 0 15
     alter vcur1 dc = supply*(floor(bits/2) % 2)
     alter vcur0 dc = supply*(bits % 2)
     op
+    * current in the window and hold-over ties (1 ohm each), in nA
+    let tie = 1e9*vecmax(abs(v(vdd) - v(xb.xsettle.winb)))
+    let tiehold = 1e9*vecmax(abs(v(vdd) - v(xb.xsettle.rtail)))
+    if tiehold > tie
+      let tie = tiehold
+    end
+    if tie > $tieworst
+      set tieworst = "$&tie"
+    end
     let lna = -i(vlna) - i(v.xb.vivlna)
     echo "lna_point $width $current $&lna"
   end
+end
+* A window or hold-over timer driven at DC would push current into
+* its tie, which must carry none.
+echo "tie_na = $tieworst"
+if $tieworst > 1
+  echo "trim_measure: a tie carries $tieworst nA, over 1 nA: the window or its hold-over timer is driven at DC"
+  quit 1
 end
 .endc
 

@@ -23,15 +23,32 @@ BTEMP     trim_temp 0     V=temper
 
 .control
 set num_threads=1
-save i(vtester) v(trim_temp)
+save i(vtester) v(trim_temp) v(vdd) v(xb.xsettle.winb) v(xb.xsettle.rtail)
+set tieworst = 0
 let supply = @vdd[dc]
 
 foreach code @CODES@
   alter vtrimcode dc = $code
   op
+  * current in the window and hold-over ties (1 ohm each), in nA
+  let tie = 1e9*vecmax(abs(v(vdd) - v(xb.xsettle.winb)))
+  let tiehold = 1e9*vecmax(abs(v(vdd) - v(xb.xsettle.rtail)))
+  if tiehold > tie
+    let tie = tiehold
+  end
+  if tie > $tieworst
+    set tieworst = "$&tie"
+  end
   let pad = i(vtester)
   let temperature = v(trim_temp)
   echo "pad_point $code $&pad $&temperature $&supply"
+end
+* A window or hold-over timer driven at DC would push current into
+* its tie, which must carry none.
+echo "tie_na = $tieworst"
+if $tieworst > 1
+  echo "trim_search: a tie carries $tieworst nA, over 1 nA: the window or its hold-over timer is driven at DC"
+  quit 1
 end
 .endc
 

@@ -443,12 +443,19 @@ against the larger programmed value, and the dip the smallest against
 the smaller one. A wake-up from CUR 0 is one of these edges. The table
 gives the worst over every edge at each corner.
 
-A width step down at a fixed current code removes LNA units at once,
-so until RF_BIAS has risen the remaining units carry their old current:
-WIDTH 15 to 0 at CUR 7 dips to 0.066 of the programmed value and
-settles in 1.28 us at tt. The dip column, the lowest over all holds,
-comes from such steps. Turning units off only after RF_BIAS had risen
-would give a peak of up to 16 times instead.
+The deepest dips come with the edges that turn width units on. The
+replica takes the new width at once and the follower takes RF_BIAS down
+to the new VG within the window, while the new LNA units join only when
+their cascode lines rise after it, so for up to about 2 us the old units
+alone carry the lower bias: WIDTH 0 to 15 at CUR 7 dips to 0.063 of the
+programmed value at tt. An edge that only turns units off dips less
+(WIDTH 15 to 0 at CUR 7, 0.19 at tt), and edges that turn some bits on
+and others off lie between (WIDTH 7 to 8 and 8 to 7 at CUR 4, 0.11).
+Turning units on with RF_BIAS still at the old VG would give a peak of
+up to 16 times instead. The function bench prints the dip apart for the
+edges that raise the width code (step_dip_width_up) and those that lower
+it (step_dip_width_down); the figures here are from a run of the
+function bench at tt on the schematic with the extracted reference.
 
 .. corner table: code steps
 

@@ -1302,9 +1302,10 @@ espyn_settle replaces the RC delay of section 6.1. Every WIDTH and CUR
 bit meets a copy of itself through a slow inverter, so for 3 to 10 ns
 after either edge of any bit a wired pair of nodes flags it, and the
 release of the power-up hold does the same. The flag empties two
-timing capacitors that charge again from VBP at about 0.2 uA, so their
-time follows I_REF as the OTA's own slew does. WIN stays high until
-both have charged. The shorter timer is also emptied for as long as
+timing capacitors that charge again from VBP at about 0.125 uA, so their
+time follows I_REF as the OTA's own slew does. WIN stays high while
+both sit below their thresholds and falls as soon as either charges
+past its own. The shorter timer is also emptied for as long as
 the follower slews, so WIN falls about 0.7 us after RF_BIAS last came
 within about 9 mV of VG. The longer one, three times the capacitance,
 closes the window 1.4 to 3 us after the edge whatever the follower
@@ -1328,8 +1329,9 @@ In espyn_replica the replica's own cascode lines still follow WIDTH at
 once. Each LNA line CASk turns off at once and turns on only after the
 window that its own edge opened has closed. A latch per bit holds the
 line on through later windows and is cleared with the bit. The latch is
-set from a copy of the bit delayed by a few nanoseconds, because CRk
-rises within a nanosecond of WIDTHk while WIN takes a few to rise. The
+set from a copy of the bit delayed by about 40 ns (WDk, a long-channel
+inverter on a MIM unit), because CRk rises within a nanosecond of
+WIDTHk while WIN takes a few nanoseconds to rise. The
 weak pull-up of each CAS driver stays, so each line still rises over
 about 0.35 us. The RC delay's resistors and capacitors (about
 10000 um2) are gone.
@@ -1602,7 +1604,7 @@ run folders' file times with eight runs at once. A run of 9 operating
 points of the lna deck at tt took 15800 Newton iterations, and 5900 with
 espyn_settle replaced by a stub. Replacing in turn each of the three
 timer sources with a resistor found the cause: the hold-over timer
-(RTAIL). Its capacitor sits at VDD in DC, held there only by its 0.2 uA
+(RTAIL). Its capacitor sits at VDD in DC, held there only by its 0.125 uA
 PMOS source, and through gmin stepping the node starts low, which turns
 the follower on against the OTA loop until gmin is small. A 1 ohm tie
 of RTAIL to VDD in the operating-point benches (RTLTIE, beside the WIN

@@ -2,7 +2,10 @@
 * espyn_mux.spice  Test mux to the tester pad
 * ----------------------------------------------------------------------
 
-.subckt espyn_mux VDD VSS ICOPY RF_BIAS PAD TEST1 TEST0 VBP VBPC
+.subckt espyn_mux VDD VSS ICOPY RF_BIAS PAD PAD_SENSE TEST1 TEST0 VBP VBPC
+* PAD_SENSE is the pad buffer's feedback gate. The top joins it to PAD;
+* it is a port of its own so that a bench can break the buffer's loop
+* there.
 * VBP and VBPC are not used here, because the buffer runs from the copy
 * current, which draws nothing new from the distribution's gate lines.
 
@@ -49,7 +52,8 @@ XTCP      ICOPY    SELCB    PAD      VDD  sky130_fd_pr__pfet_01v8 w=16   l=0.3  
 * ----------------------------------------------------------------------
 * A folded-cascode follower, on only in TEST = 10, reads RF_BIAS on a
 * gate, so a driven or charged pad never reaches VG or RF_BIAS. Its output
-* and its feedback gate are the pad itself. In TEST = 10 the copy leg is
+* is the pad, and its feedback gate (PAD_SENSE) is joined to the pad at
+* the top. In TEST = 10 the copy leg is
 * steered into the buffer's bias diode instead of the pad. A cell of its
 * own on VBP and VBPC kicked the distribution at every turn-on and off.
 
@@ -106,7 +110,7 @@ XPCOFF    VPC      SELB     VDD      VDD  sky130_fd_pr__pfet_01v8 w=0.5  l=0.5  
 * about 0.7 V of gate drive cold. The wide lvt pair runs in weak
 * inversion at 3 uA and leaves TAIL 0.08 V at RF_BIAS = 0.45 V (fast).
 XINL      F1       RF_BIAS  TAIL     VSS  sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  ad=5.8    as=5.8    pd=40.58 ps=40.58
-XINR      F2       PAD      TAIL     VSS  sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  ad=5.8    as=5.8    pd=40.58 ps=40.58
+XINR      F2       PAD_SENSE TAIL     VSS  sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  ad=5.8    as=5.8    pd=40.58 ps=40.58
 
 * PMOS cascodes, 5 uA a side
 XPCL1     P        VPC      F1       VDD  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58

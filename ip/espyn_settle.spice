@@ -2,7 +2,10 @@
 * espyn_settle.spice  Settling window and RF_BIAS follower
 * ----------------------------------------------------------------------
 
-.subckt espyn_settle VDD VSS VG RF_BIAS VBP VBPC WIDTH3 WIDTH2 WIDTH1 WIDTH0 CUR2 CUR1 CUR0 HOLD WIN
+.subckt espyn_settle VDD VSS VG RF_BIAS RF_SENSE VBP VBPC WIDTH3 WIDTH2 WIDTH1 WIDTH0 CUR2 CUR1 CUR0 HOLD WIN
+* RF_SENSE is the follower's feedback gate. The top joins it to RF_BIAS;
+* it is a port of its own so that a bench can break the follower's loop
+* there, as the OTA's SENSE does for the replica loop.
 
 * ----------------------------------------------------------------------
 * Edge detect
@@ -101,8 +104,9 @@ XRSN      RESET   STB     VSS     VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=
 * ----------------------------------------------------------------------
 * Window timers
 * ----------------------------------------------------------------------
-* Three ramps charge from VBP at about 0.2 uA each and sit at VDD
-* while the window is closed, so their sources then carry nothing.
+* Three ramps charge from VBP at about 0.125 uA each (W = 4 on the
+* distribution's W = 64 unit of 2 uA) and sit at VDD while the window
+* is closed, so their sources then carry nothing.
 * The charge time follows I_REF, as the OTA's slew does. An edge or
 * HOLD empties RMIN and RMAX. RMIN is also emptied while the follower
 * slews (FAR), so WIN falls about 0.7 us after the follower last came
@@ -130,7 +134,8 @@ XTMINN    MINB    RMIN    VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=
 XTMAXP    MAXB    RMAX    VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
 XTMAXN    MAXB    RMAX    VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-* WIN, AND(MINB, MAXB)
+* WIN, AND(MINB, MAXB): high while both timers sit below their
+* thresholds, so WIN falls as soon as either timer charges past its own.
 XWPA      WINB    MINB    VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XWPB      WINB    MAXB    VDD     VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XWNA      WINB    MINB    WM      VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
@@ -222,7 +227,7 @@ XTAIL3    TAIL    NB      VSS     VSS  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=
 * 0.17 V on the tail at VG = 0.52 V (fast). The lvt loads keep the
 * pair drains above its source at VG = 1.06 V (ss, 1.62 V).
 XIN1      D1      VG      TAIL    VSS  sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  ad=5.8    as=5.8    pd=40.58 ps=40.58
-XIN2      D2      RF_BIAS TAIL    VSS  sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  ad=5.8    as=5.8    pd=40.58 ps=40.58
+XIN2      D2      RF_SENSE TAIL    VSS  sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  ad=5.8    as=5.8    pd=40.58 ps=40.58
 XLD1      D1      D1      VDD     VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58
 XLD2      D2      D2      VDD     VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58
 XLOFF1    D1      BON     VDD     VDD  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58

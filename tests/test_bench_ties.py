@@ -55,8 +55,8 @@ def test_ties_name_existing_nodes(deck):
     win = re.search(r"^RWINTIE\s+(\S+)\s", text, re.M)
     tail = re.search(r"^RTLTIE\s+(\S+)\s", text, re.M)
     assert win and tail, f"{deck.name} carries one tie without the other"
-    assert win.group(1).lower() == f"{inst}.win"
-    assert "WIN" in bench_nets
+    assert win.group(1).lower() == f"{inst}.xsettle.winb"
+    assert "WINB" in settle_nets
     assert tail.group(1).lower() == f"{inst}.xsettle.rtail"
     assert "RTAIL" in settle_nets
 
@@ -66,3 +66,20 @@ def test_benches_with_the_window_free_lift_both_ties(name):
     text = (ROOT / "benches" / name).read_text().lower()
     assert "alter rwintie = 1e12" in text
     assert "alter rtltie = 1e12" in text
+
+
+# Every deck that ties WIN or the hold-over timer, or that runs the trim
+# circuit (which ties both), reads the current in its ties and stops
+# when it exceeds 1 nA.
+TIE_READERS = sorted({p for p in BENCHES if p.name != "trim_circuit.spice"} |
+                     {p for p in (ROOT / "benches").glob("*.spice")
+                      if "benches/trim_circuit.spice" in p.read_text()})
+
+
+@pytest.mark.parametrize("deck", TIE_READERS, ids=lambda d: d.name)
+def test_each_tied_deck_reads_its_ties(deck):
+    text = deck.read_text()
+    assert 'echo "tie_na = $tieworst"' in text
+    assert re.search(r"^\s*if \$tieworst > 1\n.*\n\s*quit 1$", text, re.M)
+    assert re.search(r"v\(x\w*\.xsettle\.winb\)", text)
+    assert re.search(r"v\(x\w*\.xsettle\.rtail\)", text)

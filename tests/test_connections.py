@@ -22,10 +22,19 @@ def test_bench_matches_top():
     assert merge_meters(bench, joins=[("X", "SENSE")]) == merge_meters(top)
 
 
-def test_bench_has_both_meters():
+def test_bench_has_its_meters_and_probe_points():
     _, bench = read_subckt(BENCH, "espyn_bench")
     meters = {name for name, cell, _ in bench if cell == "v:0"}
-    assert meters == {"VIREF", "VIREP", "VIVLNA"}
+    assert meters == {"VIREF", "VIREP", "VIVLNA", "VRFSENSE", "VPADSENSE"}
+
+
+def test_probe_points_sit_on_the_feedback_gates():
+    _, bench = read_subckt(BENCH, "espyn_bench")
+    nodes = {name: list(nodes) for name, _, nodes in bench}
+    assert nodes["VRFSENSE"] == ["RF_BIAS", "RF_SENSE"]
+    assert nodes["VPADSENSE"] == ["PAD", "PAD_SENSE"]
+    assert nodes["XSETTLE"][4] == "RF_SENSE"
+    assert nodes["XMUX"][5] == "PAD_SENSE"
 
 
 def test_moved_wire_is_caught():

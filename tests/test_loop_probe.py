@@ -11,6 +11,7 @@ import spice_case
 ROOT = Path(__file__).resolve().parents[1]
 LOOP = ROOT / "benches" / "loop.spice"
 CASE = Path(__file__).resolve().parent / "cases" / "two_pole_loop.spice"
+SUB = Path(__file__).resolve().parent / "cases" / "two_pole_loop_sub.spice"
 
 
 def probe_block():
@@ -22,8 +23,14 @@ def probe_block():
     return "\n".join(line[indent:] for line in block)
 
 
-def run_case(tmp_path, gain2):
-    return spice_case.run_case(tmp_path, CASE, probe_block(), {"gain2": gain2})
+def run_case(tmp_path, gain2, iwin="0", itail="0"):
+    return spice_case.run_case(tmp_path, CASE, probe_block(),
+                               {"gain2": gain2, "iwin": iwin, "itail": itail})
+
+
+def run_sub(tmp_path, probe, gainrf="1m", gainpad="1m"):
+    return spice_case.run_case(tmp_path, SUB, probe_block(),
+                               {"probe": str(probe), "gainrf": gainrf, "gainpad": gainpad})
 
 
 def closed_form():
@@ -46,6 +53,34 @@ def test_known_margin(tmp_path):
     assert float(figures["failed"]) == 0
     assert float(figures["pm_deg"]) == pytest.approx(margin, abs=0.3)
     assert float(figures["loop_gain_db"]) == pytest.approx(low, abs=0.2)
+    assert float(figures["tie_na"]) < 1e-3
+
+
+@pytest.mark.parametrize("iwin, itail", [("2n", "0.5n"), ("0.5n", "2n")])
+def test_known_tie_current_in_both_orders(tmp_path, iwin, itail):
+    result, figures = run_case(tmp_path, "1m", iwin, itail)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert float(figures["tie_na"]) == pytest.approx(2.0, rel=0.01)
+
+
+@pytest.mark.parametrize("probe, name, other", [(1, "follower", "buffer"), (2, "buffer", "follower")])
+def test_known_margin_at_the_follower_and_buffer_probes(tmp_path, probe, name, other):
+    # The probe sources have the driven node on plus; a sign slip in the
+    # probe current turns the margin into nonsense or a refusal.
+    result, figures = run_sub(tmp_path, probe)
+    assert result.returncode == 0, result.stdout + result.stderr
+    margin, _ = closed_form()
+    assert float(figures["failed"]) == 0
+    assert float(figures[f"{name}_pm_deg"]) == pytest.approx(margin, abs=0.3)
+    assert float(figures[f"{name}_count"]) == 1
+    assert float(figures[f"{other}_count"]) == 0
+    assert float(figures[f"{other}_pm_deg"]) == 999
+
+
+def test_positive_follower_loop_is_refused(tmp_path):
+    result, figures = run_sub(tmp_path, 1, gainrf="-1m")
+    assert float(figures["failed"]) == 1
+    assert float(figures["follower_count"]) == 0
 
 
 def test_positive_loop_is_refused(tmp_path):
@@ -58,3 +93,15 @@ def test_block_is_found():
     block = probe_block()
     assert block.startswith("* voltage injection")
     assert "let gain =" in block
+
+
+def tie_verdict():
+    return spice_case.lift_block(LOOP, "* A window or hold-over timer driven at DC would push current into", "end")
+
+
+@pytest.mark.parametrize("iwin, stops", [("2n", True), ("0.2n", False)])
+def test_tie_over_1_na_stops_the_run(tmp_path, iwin, stops):
+    result, figures = spice_case.run_case(tmp_path, CASE, probe_block() + "\n" + tie_verdict(),
+                                          {"gain2": "1m", "iwin": iwin, "itail": "0"})
+    assert ("a tie carries" in result.stdout) == stops
+    assert (result.returncode != 0) == stops

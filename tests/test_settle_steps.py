@@ -17,7 +17,7 @@ UNIT = 0.3e-3
 def settle_block():
     lines = FUNCTION.read_text().splitlines()
     start = next(i for i, line in enumerate(lines) if line.strip() == "* step settling")
-    end = next(i for i, line in enumerate(lines) if line.strip().startswith('echo "step_dip ='))
+    end = next(i for i, line in enumerate(lines) if line.strip().startswith('echo "step_dip_width_down ='))
     return "\n".join(lines[start:end + 1])
 
 
@@ -46,10 +46,18 @@ def current(holds, shapes):
     return " ".join(f"{t:.9g} {i:.6g}" for t, i in points)
 
 
+def width_sources():
+    """The function bench's width code sources, as written there."""
+    lines = re.findall(r"^VW[0-3]\s.*$", FUNCTION.read_text(), re.M)
+    assert len(lines) == 4
+    return "\n".join(lines)
+
+
 def run_case(tmp_path, shapes, iref="10u", stop=None):
     holds = hold_table()
     values = {"ilna": current(holds, shapes), "iref": iref,
-              "stop": stop or f"{holds[-1]['stops'] * 1e6:g}u"}
+              "stop": stop or f"{holds[-1]['stops'] * 1e6:g}u",
+              "widthsources": width_sources()}
     return spice_case.run_case(tmp_path, CASE, settle_block(), values)
 
 
@@ -90,6 +98,18 @@ def test_known_dip_in_both_orders(tmp_path, first, second):
     assert result.returncode == 0, result.stdout + result.stderr
     assert float(figures["step_dip"]) == pytest.approx(0.2, rel=1e-3)
     assert float(figures["settle_us"]) == pytest.approx(smoothed_settle(0.8, 1e-6), abs=0.02)
+
+
+@pytest.mark.parametrize("up, down", [(0.2, 0.5), (0.5, 0.2)])
+def test_known_dip_by_width_direction_in_both_orders(tmp_path, up, down):
+    # 504 us: WIDTH 0 to 15 at CUR 7 (up); 528 us: WIDTH 15 to 1 at CUR 1
+    # (down)
+    shapes = {504: dip(7 * UNIT, up, 12e-6), 528: dip(1 * UNIT, down, 12e-6)}
+    result, figures = run_case(tmp_path, shapes)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert float(figures["step_dip_width_up"]) == pytest.approx(up, rel=1e-3)
+    assert float(figures["step_dip_width_down"]) == pytest.approx(down, rel=1e-3)
+    assert float(figures["step_dip"]) == pytest.approx(0.2, rel=1e-3)
 
 
 def test_step_to_zero_is_banded_on_the_value_before(tmp_path):

@@ -84,7 +84,7 @@ The table follows section 5 (Electrical characteristics) of the Espyn datasheet,
 | Lowest LNA current in a code hold, ratio to the smaller programmed value [step_dip] (S) | printed | 0.06196 to 0.06383 | 0.06332 | - | - | schematic |
 <!-- end of results table -->
 
-The replica's mismatch spreads the LNA current far more than the 3% that the specification holds at the corners without mismatch (sigma 5.2 to 31.3% at tt), because one replica finger carries the mismatch that the LNA unit averages over 50 (design notes, section 6.3). The noise stretch row misses at every corner (5.91 to 10.47 nV/rtHz), from the single replica finger's flicker noise at WIDTH 0. The trim yield (90.2 to 99.95%) is limited by the core current's mismatch at the corners where the resistor is far from typical (design notes, section 7.3). A width step down at a fixed current code removes LNA units at once, so for up to about 2 us the remaining units carry their old current: WIDTH 15 to 0 at CUR 7 dips to 0.066 of the programmed value and settles in 1.28 us at tt (step_dip). With the settling window held open the loop margin falls to 70.0 degrees at slow_hot, against 75.3 with it shut.
+The replica's mismatch spreads the LNA current far more than the 3% that the specification holds at the corners without mismatch (sigma 5.2 to 31.3% at tt), because one replica finger carries the mismatch that the LNA unit averages over 50 (design notes, section 6.3). The noise stretch row misses at every corner (5.91 to 10.47 nV/rtHz), from the single replica finger's flicker noise at WIDTH 0. The trim yield (90.2 to 99.95%) is limited by the core current's mismatch at the corners where the resistor is far from typical (design notes, section 7.3). A width step up at a fixed current code sets the lower bias before the new LNA units join, so for up to about 2 us the old units alone carry it: WIDTH 0 to 15 at CUR 7 dips to 0.063 of the programmed value at tt (step_dip_width_up), while WIDTH 15 to 0 dips only to 0.19 (step_dip_width_down). With the settling window held open the loop margin falls to 70.0 degrees at slow_hot, against 75.3 with it shut.
 
 ## 4 Use
 
