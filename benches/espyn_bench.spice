@@ -21,7 +21,7 @@ XDIST     VDD VSS IREF CUR2 CUR1 CUR0 X_M ICOPY VBP espyn_dist
 XREPLICA  VDD VSS VLNA_M VG X WIDTH3 WIDTH2 WIDTH1 WIDTH0 WIN CAS3 CAS2 CAS1 CAS0 espyn_replica
 XOTA      VDD VSS VLNA_M SENSE X VG RF_BIAS VBP IREF CUR2 CUR1 CUR0 HOLD espyn_ota
 XSETTLE   VDD VSS VG RF_BIAS RF_SENSE VBP IREF WIDTH3 WIDTH2 WIDTH1 WIDTH0 CUR2 CUR1 CUR0 HOLD WIN espyn_settle
-XHOLD     VDD VSS VBP IREF HOLD espyn_hold
+XHOLD     VDD VSS VBP HOLD espyn_hold
 XMUX      VDD VSS ICOPY RF_BIAS PAD PAD_SENSE TEST1 TEST0 VBP IREF espyn_mux
 
 * ----------------------------------------------------------------------

@@ -35,7 +35,7 @@ XREF      VDD 0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF_M espyn_ref
 VIREF     IREF    IREF_M  0
 XDIST     VDD 0 IREF CUR2 CUR1 CUR0 X ICOPY VBP espyn_dist
 XOTA      VDD 0 VDD X X VG RF_BIAS VBP IREF CUR2 CUR1 CUR0 0 espyn_ota
-XMUX      VDD 0 ICOPY RF_BIAS PAD TEST1 TEST0 VBP IREF espyn_mux
+XMUX      VDD 0 ICOPY RF_BIAS PAD PAD TEST1 TEST0 VBP IREF espyn_mux
 RPAD      PAD     0       10meg
 
 .control

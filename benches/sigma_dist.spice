@@ -12,7 +12,7 @@
 * because only the mirror ratios are read here.
 .subckt sigma_dist_copy VDD VSS CUR2 CUR1 CUR0 TEST1 TEST0 X PAD
 XDIST     VDD     VSS     IREF    CUR2    CUR1    CUR0    X       ICOPY   VBP espyn_dist
-XMUX      VDD     VSS     ICOPY   RF_BIAS PAD     TEST1   TEST0   VBP IREF espyn_mux
+XMUX      VDD     VSS     ICOPY   RF_BIAS PAD     PAD     TEST1   TEST0   VBP IREF espyn_mux
 IIN       IREF    VSS     10u
 VRF       RF_BIAS VSS     0.6
 .ends sigma_dist_copy

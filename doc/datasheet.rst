@@ -145,7 +145,10 @@ a P, and stretch rows, which gate nothing, with an S. The locked rows
 of the specification come first, then the project and stretch rows in
 the order of signoff/espyn.toml. The mismatch rows draw 20 fixed-seed
 samples at tt (dnl at every corner), and the four LNA sigmas are those
-of the signed LNA current error. Each description ends with its row's
+of the signed LNA current error. The supply row is the largest over
+the four TEST codes; TEST = 10, with the pad buffer on, draws most
+(139.7 uA at tt against 112.9 uA at TEST = 01, in a run of the supply
+bench at tt on the schematic). Each description ends with its row's
 name.
 
 .. results table

@@ -1932,3 +1932,179 @@ analysis of a nonlinear circuit (``noopac`` applies only to linear ones),
 and that is most of its time. The remaining lever is the operating point
 itself, where most iterations go to the replica loop closing during gmin
 stepping.
+
+10 The window, the hold and the pad buffer proven
+=================================================
+
+The review of the signed-off circuit (design review, section 7, W1 to
+W7) asked for the stability of the follower and of the pad buffer, the
+window under mismatch, a brown-out case and smaller repairs. The figures
+below come from runs of single benches at one corner on the schematic
+with the extracted reference (``signoff sim ... -j 1``, or ``-j 4`` for
+the 20 samples of the window bench), unless a section names the CI run.
+
+10.1 Stability of the follower and the pad buffer
+-------------------------------------------------
+
+The follower's feedback gate (RF_SENSE of espyn_settle) and the pad
+buffer's (PAD_SENSE of espyn_mux) are ports of their own, joined to
+RF_BIAS and PAD in espyn_top, as the OTA's SENSE is joined to X. The
+bench top hangs each from its node through a 0 V source, and the loop
+bench breaks each loop there with the same Tian probe as the replica
+loop: the follower with the window held open at WIDTH 0 and 15, CUR 1
+and 7, the buffer in TEST = 10 at the same codes with the pad at 10
+Mohm and 100 pF (the datasheet's largest load) and bare. Each probe
+costs two AC analyses a code, twelve a corner in all. At tt the
+follower's margin was 85.1 to 87.7 degrees and the buffer's 90.0 with
+the tester's load and 83.6 on a bare pad, where its own 1.2 pF output
+capacitor is the load. The loop bench's test cases build the same
+two-pole loop on the follower's and the buffer's probe points, where the
+probe sources carry the driven node on plus, and check the margin
+against its closed form for each.
+
+10.2 The window under mismatch
+------------------------------
+
+The window bench runs the steps that settle slowest at tt (WIDTH 0 to
+15 at CUR 7) and the two that end at WIDTH 15, CUR 1, where the LNA
+moves about 3% a mV of RF_BIAS, on 20 fixed-seed samples at tt. It
+prints each step's settling time, the time the window stays open, the
+LNA error and RF_BIAS less VG when it closes. With the follower as built
+(pair W = 20 um, L = 0.5 um, mirrors at L = 1 um, tail 6 uA) the
+settling spread over 1.39 to 6.24 us, 5 of 20 samples over 5 us, with
+0.84 to 6.47 mV between RF_BIAS and VG at the close (holds of 12 us;
+with holds of 15 us, 1.34 to 6.7 us and 7 over 5 us).
+
+A faster measure served the sizing: the follower's DC offset with the
+window held open at WIDTH 15, CUR 1 over the same 20 samples. As built
+it was 3.26 mV at one sigma (mean 0.46 mV). A pair of four times the
+area alone gave 2.80 mV and mirrors of four times the area alone 2.34
+mV, so the mirrors (the pair's loads and both output mirrors) carry
+about 2.6 mV of it and the pair about 1.9 mV. The attempts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Offset sigma (mV)
+     - Window bench (us)
+     - Code steps
+   * - 1: pair W = 80, L = 1; mirrors L = 4
+     - 0.91
+     - not run
+     - step_peak 1.51 to 1.70 at four corners (limit 1.25), settle_us
+       3.0 to 4.3: the mirror poles fell below the follower's unity gain
+   * - 2: pair W = 40, L = 1; mirrors L = 2
+     - 1.59
+     - 1.31 to 5.25 (one sample over 5 us); 1.4 to 4.93 with holds of
+       15 us in place of 12
+     - step_peak 1.107 (tt), 1.110 (fast)
+   * - 3: pair W = 40, L = 1; mirrors L = 3
+     - 1.28
+     - 1.36 to 4.79
+     - step_peak 1.179 (tt), 1.210 (slow), 1.229 (fast), 1.240
+       (slow_hot), 1.199 (fast_cold)
+   * - 4: as 3, with the tail at 12 uA and the slew detect's stacks of
+       two units
+     - 1.23 (mean -0.15)
+     - 1.3 to 4.7
+     - step_peak 1.094 (slow_hot), 1.161 (fast), 1.169 (tt), 1.178
+       (fast_cold), 1.213 (slow, the wake-up from CUR 0 to 7 at WIDTH
+       0); ramp_peak 1.151 at slow against 1.011
+
+The loop bench's follower probe (section 10.1) then ruled out both
+attempts that met 5 us: at slow_hot, WIDTH 0, CUR 1 the follower's
+margin was 53.2 degrees with attempt 3 and 40.1 with attempt 4, against
+83.0 as built, and the replica loop's margin with the window open fell
+from 70.0 to 66.7 and 62.7 degrees. The mirrors' poles sit close to the
+follower's unity gain, which C_D and eight times the pair's gm set; a
+longer mirror lowers them, and a larger tail raises the unity gain with
+them. The follower stays as built, and settle_mismatch_us stands as a
+stretch row, missed, in signoff/pending (settle_mismatch), with these
+four attempts. What is left to try is an offset null while the window
+is open, or a first stage whose gain divides the mirrors' mismatch.
+
+The window bench's settling figure also depends on how long its holds
+are, because the final value is the mean of the hold's last 2 us and
+R_ISO with C_D is still removing the hand-over step then: attempt 2
+gave 4.93 us with holds of 15 us and 5.25 us with holds of 12 us, as
+the function bench uses. The bench keeps 12 us.
+
+10.3 Tie currents
+-----------------
+
+The operating-point benches tie the window and the hold-over timer
+through 1 ohm (section 8.7). Each now reads the current in both ties
+at every operating point, sweep point or AC operating point
+(``keepopinfo`` in the loop and noise benches) and stops when either
+passes 1 nA, so that a window or timer driven at DC is not hidden. The
+tie on WIN itself carried the off leakage of WIN's driver: 0.42 nA at
+27 C and 9.3 nA at 85 C in the gm bench, which would have stopped every
+hot run with no fault present. The tie moved to WINB, the input of
+WIN's driver, held at VDD, so WIN's own driver holds it low and the tie
+carries only what the window logic drives into WINB: 0.002 to 0.009 nA
+at tt and slow_hot, with the same figures as before in the gm and pad
+benches. A window stuck open would pull WINB low through the window's
+NAND and put tens of microamperes into the tie. The loop bench's test
+cases draw known currents through both ties in both orders, and one of
+2 nA stops the run.
+
+10.4 Smaller repairs
+--------------------
+
+Supply row
+   The supply bench steps TEST through 01, 10 with the pad held, 10
+   with the pad let go, 11 and 00, 20 us each after the start-up, and
+   the row takes the largest: TEST = 10 at 139.7 uA against 112.9 uA at
+   01 (tt), the pad buffer's draw. The row's words in the locked file
+   still say "maximum codes"; the datasheet says which TEST code sets it.
+
+Dips by direction
+   The function bench prints the dip apart for the edges that raise the
+   width code and those that lower it. At tt the deepest is WIDTH 0 to
+   15 at CUR 7 (0.063, before the follower change), the width rising:
+   the follower sets the lower bias before the new units' cascode lines
+   rise, so the old units alone carry it. WIDTH 15 to 0 dips to 0.19,
+   and 7 to 8 or 8 to 7 at CUR 4, which turn some bits on and others
+   off, to 0.11. The datasheet gave the deep dip to the step down and
+   now says this.
+
+VLNA step
+   The split-supply bench steps VLNA from VDD - 100 mV to VDD + 50 mV in
+   1 us at WIDTH 15, CUR 7 and prints the settling within 3% as a
+   stretch row: 4.1 us at tt. No code edge opens the window, so R_ISO
+   and C_D carry the LNA's step alone.
+
+Comments
+   The window timers' sources give about 0.125 uA (W = 4 on the
+   distribution's W = 64 unit of 2 uA), not 0.2; WIN falls as soon as
+   either timer charges past its threshold (section 8.2 said both); the
+   replica's latch set delay WDk is about 40 ns. espyn_hold's VBPC port,
+   which nothing used, is gone, and its comment says that it senses
+   I_REF alone.
+
+Matrix order and the transient figures
+   The two 0 V probe sources in the bench top add two branch equations.
+   With nothing else changed, the function bench's error_pct at tt went
+   from 1.44667 to 1.41030% and its off current from 0.0038 to 0.0009 uA:
+   the transient's step sequence follows the matrix, and the error is
+   the LNA current averaged over 2 us with the coils' numerical ringing
+   in it. settle_us, step_peak and step_dip kept their printed digits.
+
+10.5 Brown-out
+--------------
+
+Not built. The hold senses I_REF alone, and a dip of VDD and VLNA to
+1.3 or 1.4 V leaves I_REF above its 1 uA trip (design review, W1). A
+hold that re-arms at a supply level needs a trip between the deepest
+such dip and the 1.62 V supply end, about 1.45 to 1.55 V, over
+process and -40 to 85 C, which a threshold-based detector on this kit
+does not give without a reference voltage; a detector of the supply's
+return that opens the window would leave VG itself raised by the loop
+during the dip. It stands in signoff/pending with the brownout rows.
+
+10.6 Wake-ups at the cold process splits
+----------------------------------------
+
+Not run on this follower. The review's crossings (sf, 1.62 V, -40 C and
+fs, 1.98 V, -40 C) stand in signoff/pending.

@@ -416,8 +416,9 @@ part of P4 belong to the VGA channel, which is not built yet.
 The signed-off circuit of commit 80e3cb1 was reviewed by simulation:
 the earlier faults' cases, a supply dip, the window under mismatch, the
 process splits at both temperature ends, and the benches' run time. The
-table gives each case. W1 to W5 and W7 belong to the window and hold
-work and stand in signoff/pending until it is built.
+table gives each case. W3, W4 and W5 are built and covered by rows or
+bench checks (design notes, section 10); the items still open stand in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -433,34 +434,51 @@ work and stand in signoff/pending until it is built.
        I_REF above the hold's trip, and the LNA peaks 1.309 times on the
        return at tt (1.587 at fast_cold).
      - serious
-     - Not built yet.
+     - Not built yet; the hold's comment now says that it senses I_REF
+       alone (design notes, section 10.5).
      - signoff/pending (review_w1)
    * - W2
      - The follower leaves RF_BIAS 1.0 to 1.2 mV from VG when the window
        closes, and no bench runs the window with mismatch.
      - serious
-     - Not built yet.
-     - signoff/pending (review_w2)
+     - The window bench runs the slowest steps on 20 samples at tt:
+       1.39 to 6.24 us, 5 samples over 5 us, with 3.3 mV of follower
+       offset at one sigma. Four sizing attempts met 5 us only with the
+       follower's margin under 55 degrees at slow_hot, so the follower
+       stays as built (design notes, section 10.2).
+     - stretch row settle_mismatch_us, missed; signoff/pending
+       (settle_mismatch)
    * - W3
      - The follower and the pad buffer close loops of their own with no
        margin row.
      - serious
-     - Not built yet.
-     - signoff/pending (review_w3)
+     - Their feedback gates are ports of their own (RF_SENSE, PAD_SENSE),
+       joined at the top, and the loop bench breaks each with a Tian
+       probe: the follower with the window held open, the buffer in
+       TEST = 10 with the pad at 10 Mohm and 100 pF and bare.
+     - project rows follower_pm and buffer_pm (at least 55 degrees, every
+       corner)
    * - W4
      - A width step up dips to 0.059 to 0.066 of the programmed current
        for up to 2.3 us, and the datasheet gives the deep dip to the step
        down.
      - minor
-     - Not built yet.
-     - signoff/pending (review_w4)
+     - The function bench prints the dip for each direction of the width
+       code, and the datasheet gives the deep dip to the step up.
+     - stretch rows step_dip_width_up and step_dip_width_down
    * - W5
      - The hold's VBPC port is unused, the ties' currents are not read,
        the supply row is taken at TEST = 01, and three comments disagree
        with their devices.
      - minor
-     - Not built yet.
-     - signoff/pending (review_w5)
+     - VBPC is gone from espyn_hold, whose comment says that it senses
+       I_REF alone. Every tied bench reads its ties' currents and stops
+       above 1 nA; the window's tie moved from WIN to WINB, because WIN's
+       tie carried its driver's leakage (9.3 nA at 85 C). The supply row
+       is the largest over the TEST codes (TEST = 10). The VLNA step's
+       settling is printed. The comments are corrected.
+     - the tie check in each operating-point bench; the supply row; the
+       stretch row vlna_step_settle
    * - W6
      - The clean-clone CI run of 80e3cb1 took 32 min 26 s on 8 cores,
        and its benches' run times summed to 11,770 s.
@@ -469,8 +487,10 @@ work and stand in signoff/pending until it is built.
        gain and the reference's start-up hold up Newton from scratch,
        and the simulator's HSPICE compatibility mode made every DC sweep
        point start from scratch. The sweeping decks now leave that mode
-       and continue each point from the last, and the dnl and pad benches
-       sweep their codes. Seeded starting points were tried and dropped.
+       and continue each point from the last, and the pad bench sweeps its
+       trim code; the dnl bench, whose continued sweep failed at two slow
+       samples, solves one operating point a code. Seeded starting points
+       were tried and dropped.
      - the summed run time of each CI run, in the closing note; still
        above its 4,500 s target (signoff/pending, bench_time)
    * - W7

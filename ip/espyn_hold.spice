@@ -2,7 +2,13 @@
 * espyn_hold.spice  Power-up hold of the bias lines
 * ----------------------------------------------------------------------
 
-.subckt espyn_hold VDD VSS VBP VBPC HOLD
+.subckt espyn_hold VDD VSS VBP HOLD
+* The hold senses I_REF alone, through the distribution's gate line VBP,
+* and never VDD: it holds the bias lines from power-up until I_REF
+* reaches 3.6 to 4.3 uA, and holds them again only when I_REF falls
+* under 1 uA. A supply dip that leaves I_REF above that does not re-arm
+* it (design review, W1). Its sense units have no cascode, so the cell
+* takes no cascode gate line.
 
 * ----------------------------------------------------------------------
 * Reference sense

@@ -226,6 +226,11 @@ XTAIL3    TAIL    NB      VSS     VSS  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=
 * slew. The pair is lvt and wide (weak inversion), which keeps about
 * 0.17 V on the tail at VG = 0.52 V (fast). The lvt loads keep the
 * pair drains above its source at VG = 1.06 V (ss, 1.62 V).
+* It leaves RF_BIAS 3.3 mV from VG at one sigma when the window shuts
+* (20 samples, WIDTH 15, CUR 1, tt), 2.6 mV of it from its mirrors.
+* Larger pairs and longer mirrors cut that to 0.9 to 1.6 mV but slowed
+* it, so that code steps overshot or its own margin fell under 55
+* degrees at slow_hot (design notes, section 10.2).
 XIN1      D1      VG      TAIL    VSS  sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  ad=5.8    as=5.8    pd=40.58 ps=40.58
 XIN2      D2      RF_SENSE TAIL    VSS  sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  ad=5.8    as=5.8    pd=40.58 ps=40.58
 XLD1      D1      D1      VDD     VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58

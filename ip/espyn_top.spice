@@ -14,7 +14,7 @@ XREPLICA  VDD VSS VLNA VG X WIDTH3 WIDTH2 WIDTH1 WIDTH0 WIN CAS3 CAS2 CAS1 CAS0 
 * SENSE is tied to X here, and the loop bench opens the loop between them.
 XOTA      VDD VSS VLNA X X VG RF_BIAS VBP IREF CUR2 CUR1 CUR0 HOLD espyn_ota
 XSETTLE   VDD VSS VG RF_BIAS RF_BIAS VBP IREF WIDTH3 WIDTH2 WIDTH1 WIDTH0 CUR2 CUR1 CUR0 HOLD WIN espyn_settle
-XHOLD     VDD VSS VBP IREF HOLD espyn_hold
+XHOLD     VDD VSS VBP HOLD espyn_hold
 XMUX      VDD VSS ICOPY RF_BIAS PAD PAD TEST1 TEST0 VBP IREF espyn_mux
 
 * ----------------------------------------------------------------------

@@ -18,9 +18,9 @@ XREF      VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF_M espyn_ref
 XDIST     VDD VSS IREF CUR2 CUR1 CUR0 X_M ICOPY VBP espyn_dist
 XREPLICA  VDD VSS VLNA_M VG X WIDTH3 WIDTH2 WIDTH1 WIDTH0 WIN CAS3 CAS2 CAS1 CAS0 espyn_replica
 XOTA      VDD VSS VLNA_M SENSE X VG RF_BIAS VBP IREF CUR2 CUR1 CUR0 HOLD espyn_ota
-XSETTLE   VDD VSS VG RF_BIAS VBP IREF WIDTH3 WIDTH2 WIDTH1 WIDTH0 CUR2 CUR1 CUR0 HOLD WIN espyn_settle
-XHOLD     VDD VSS VBP IREF HOLD espyn_hold
-XMUX      VDD VSS ICOPY RF_BIAS PAD TEST1 TEST0 VBP IREF espyn_mux
+XSETTLE   VDD VSS VG RF_BIAS RF_SENSE VBP IREF WIDTH3 WIDTH2 WIDTH1 WIDTH0 CUR2 CUR1 CUR0 HOLD WIN espyn_settle
+XHOLD     VDD VSS VBP HOLD espyn_hold
+XMUX      VDD VSS ICOPY RF_BIAS PAD PAD_SENSE TEST1 TEST0 VBP IREF espyn_mux
 
 * ----------------------------------------------------------------------
 * Meters
@@ -28,6 +28,8 @@ XMUX      VDD VSS ICOPY RF_BIAS PAD TEST1 TEST0 VBP IREF espyn_mux
 VIREF     IREF    IREF_M  0
 VIREP     X_M     X       0
 VIVLNA    VLNA    VLNA_M  0
+VRFSENSE  RF_BIAS RF_SENSE  0
+VPADSENSE PAD     PAD_SENSE 0
 
 * ----------------------------------------------------------------------
 * Wire estimates
