@@ -128,10 +128,12 @@ are the five of the specification.
 The table below gives every row of the specification with its limit and
 the worst, typical (tt) and best figure over the five corners. It is
 written by tools/tables.py from the values of one CI run: ``.ci/run``
-on a clean clone of commit bf0e090 (24 December 2026), whose
-``signoff run`` gave SIGNOFF PASS on both configurations. The tables
-it gives equal those of the earlier run of 73225b1 to the last digit
-printed. The commits after it change only documents. The
+on a clean clone of commit 59aeec7 (24 December 2026), whose
+``signoff run`` gave SIGNOFF PASS on both configurations. Against the
+run of bf0e090, the supply row now takes the TEST code that draws most,
+the transient figures moved with the two 0 V probe sources of the bench
+top (design notes, section 10.4), and the rows from step_dip_width_up
+on are new. The commits after it change only documents. The
 reference espyn_ref is drawn and every bench simulates its extraction
 (capacitance only). The other six cells are schematic with junction
 areas and estimated wire loads. The source column says "extracted" for
@@ -201,9 +203,9 @@ name.
      - schematic
    * - LNA current 50 us after the ramp, 1 us and 1 ms [startup]
      - at most 1
-     - 0.001104 (fast_cold)
+     - 0.001039 (fast_cold)
      - 0.0009258
-     - 0.0002392
+     - 0.000205
      - %
      - schematic
    * - Pad current against the reference [pad]
@@ -213,10 +215,10 @@ name.
      - 0.006361
      - %
      - schematic
-   * - Supply current without the LNA, maximum codes [supply]
+   * - Supply current without the LNA, maximum codes, largest over the TEST codes [supply]
      - at most 220
-     - 112.9
-     - 112.9
+     - 139.7
+     - 139.7
      - -
      - uA
      - schematic
@@ -243,15 +245,15 @@ name.
      - schematic
    * - Whole circuit in a transient, tt [function_tt]
      - at most 3
-     - 1.447
-     - 1.447
+     - 1.41
+     - 1.41
      - -
      - %
      - schematic
    * - Whole circuit in a transient [function]
      - at most 3
-     - 2.082 (fast)
-     - 1.447
+     - 2.059 (fast)
+     - 1.41
      - 1.055
      - %
      - schematic
@@ -306,7 +308,7 @@ name.
      - schematic
    * - Peak LNA current in a code hold, ratio to the larger programmed value [step_peak] (P)
      - at most 1.25
-     - 1.192 (fast_cold)
+     - 1.189 (fast_cold)
      - 1.08
      - 1.08
      - -
@@ -355,7 +357,7 @@ name.
      - schematic
    * - Peak LNA current from the ramp start to 50 us after, pad at 0.9 V, ratio [ramp_peak] (P)
      - at most 1.25
-     - 1.123 (fast_cold)
+     - 1.126 (fast_cold)
      - 1.027
      - 1.013
      - -
@@ -398,7 +400,7 @@ name.
    * - LNA current shift in and after TEST = 10, pad held or floating [test_shift] (P)
      - at most 3
      - 1.818 (slow)
-     - 0.8746
+     - 0.8747
      - 0.8678
      - %
      - schematic
@@ -406,22 +408,64 @@ name.
      - at most 5
      - 1.425 (slow)
      - 1.067
-     - 0.8327
+     - 0.8326
      - mV
      - schematic
    * - Time from a code edge until the LNA current stays within 3% [settle_us] (P)
      - at most 5
-     - 3.05 (fast)
+     - 2.18 (fast_cold)
      - 1.7
-     - 1.38
+     - 1.4
      - us
      - schematic
    * - Lowest LNA current in a code hold, ratio to the smaller programmed value [step_dip] (S)
      - printed
-     - 0.06196 to 0.06383
-     - 0.06332
+     - 0.06199 to 0.06387
+     - 0.06334
      - -
      - -
+     - schematic
+   * - step_dip at the edges that raise the width code [step_dip_width_up] (S)
+     - printed
+     - 0.06199 to 0.06387
+     - 0.06334
+     - -
+     - -
+     - schematic
+   * - step_dip at the edges that lower the width code [step_dip_width_down] (S)
+     - printed
+     - 0.08544 to 0.1178
+     - 0.1115
+     - -
+     - -
+     - schematic
+   * - Settling after a 1 us VLNA step from VDD - 100 mV to VDD + 50 mV [vlna_step_settle] (S)
+     - printed
+     - 2.99 to 5.28
+     - 4.1
+     - -
+     - us
+     - schematic
+   * - Settling of the window bench's steps, 20 mismatch samples [settle_mismatch_us] (S)
+     - at most 5
+     - 6.24
+     - 6.24
+     - -
+     - us
+     - schematic
+   * - Follower loop phase margin, window open, WIDTH 0 and 15, CUR 1 and 7 [follower_pm] (P)
+     - at least 55
+     - 82.58 (fast)
+     - 85.11
+     - 88.33
+     - deg
+     - schematic
+   * - Pad buffer loop phase margin, TEST = 10, pad at 10 Mohm and 100 pF and bare [buffer_pm] (P)
+     - at least 55
+     - 82.46 (slow_hot)
+     - 83.56
+     - 84.5
+     - deg
      - schematic
 
 .. end of results table
@@ -469,26 +513,38 @@ function bench at tt on the schematic with the extracted reference.
      - Settling (us)
      - Peak, ratio
      - Dip, ratio
+     - Dip, width up
+     - Dip, width down
    * - tt
      - 1.7
      - 1.08
-     - 0.06332
+     - 0.06334
+     - 0.06334
+     - 0.1115
    * - slow
-     - 1.93
-     - 1.093
-     - 0.06196
+     - 2.07
+     - 1.091
+     - 0.06199
+     - 0.06199
+     - 0.08544
    * - fast
-     - 3.05
-     - 1.103
-     - 0.06383
+     - 1.43
+     - 1.101
+     - 0.06387
+     - 0.06387
+     - 0.1178
    * - slow_hot
-     - 1.38
-     - 1.094
-     - 0.0631
+     - 1.4
+     - 1.095
+     - 0.06309
+     - 0.06309
+     - 0.1178
    * - fast_cold
-     - 2.21
-     - 1.192
-     - 0.06343
+     - 2.18
+     - 1.189
+     - 0.06362
+     - 0.06362
+     - 0.1029
 
 .. end of corner table: code steps
 
@@ -518,19 +574,19 @@ circuit. The table gives the worst of the two ramps at each corner.
      - 1.137
    * - slow
      - 1.015
-     - 0.0008298
+     - 0.0008936
      - 1.054
    * - fast
-     - 1.057
-     - 0.0002392
+     - 1.058
+     - 0.000205
      - 1.621
    * - slow_hot
      - 1.013
      - 0.0003706
      - 1.052
    * - fast_cold
-     - 1.123
-     - 0.001104
+     - 1.126
+     - 0.001039
      - 1.354
 
 .. end of corner table: power-up
@@ -555,36 +611,42 @@ to VDD + 50 mV. The table gives the worst code at each corner.
      - LNA ripple, 10 Hz (%/V)
      - LNA ripple, 1 MHz (%/V)
      - Split supply (%)
+     - VLNA step settling (us)
    * - tt
      - 24.61
      - 45.38
      - 0.5373
      - 74.3
      - 0.07769
+     - 4.1
    * - slow
      - 25.89
      - 44.92
      - 1.06
      - 78.97
      - 0.08625
+     - 5.23
    * - fast
      - 23.92
      - 43.93
      - 0.3482
      - 69.52
      - 0.08823
+     - 3.19
    * - slow_hot
      - 22.8
      - 44.71
      - 0.5445
      - 62.88
      - 0.09268
+     - 2.99
    * - fast_cold
      - 25.09
      - 46.37
      - 0.7001
      - 86.41
      - 0.07035
+     - 5.28
 
 .. end of corner table: supply
 
@@ -605,14 +667,14 @@ floating on 100 pF after being held at 0 and 1.8 V, and read with
      - LNA shift, steady and peak (%)
      - Pad against RF_BIAS (mV)
    * - tt
-     - 0.8746
+     - 0.8747
      - 1.067
    * - slow
      - 1.818
      - 1.425
    * - fast
-     - 0.8948
-     - 0.8327
+     - 0.8926
+     - 0.8326
    * - slow_hot
      - 1.655
      - 0.9739

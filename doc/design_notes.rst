@@ -1924,6 +1924,19 @@ The run of bf0e090, with the trim sweep's reltol kept to the sweep and
 the plots redrawn, took 19 min 46 s and 7,861 s summed (7,452 s and
 409 s), with the same 331 values.
 
+The clean-clone CI run of 59aeec7, with the work of section 10, was
+green in 26 min 37 s on eight cores, its benches summing to 10,666 s for
+the whole circuit and 557 s for the drawn reference. The machine was
+slower that day: the same five operating points of the lna deck took
+5.0 to 5.8 s idle against 3.9 s earlier in the day, and the benches
+whose decks did not change (trim, trimmed, testmode and the drawn
+reference's trim) took 1.33 to 1.44 times as long as in the run of
+bf0e090. The model and yield benches, whose finger decks now continue
+their sweeps, took 0.98 and 0.99 times as long; the new window bench
+took 399 s and the loop bench, with its two new probes, 1.51 times as
+long. Scaled by 1.35, the run would have taken about 19.7 minutes and
+8,300 s; as measured it misses both targets.
+
 The benches that solve one operating point a code (lna, loop, noise,
 mismatch, model) and the transient benches (function, startup, testmode)
 keep their run time. The loop bench solves two operating points a code,
@@ -1957,7 +1970,10 @@ Mohm and 100 pF (the datasheet's largest load) and bare. Each probe
 costs two AC analyses a code, twelve a corner in all. At tt the
 follower's margin was 85.1 to 87.7 degrees and the buffer's 90.0 with
 the tester's load and 83.6 on a bare pad, where its own 1.2 pF output
-capacitor is the load. The loop bench's test cases build the same
+capacitor is the load. In the clean-clone CI run of 59aeec7 the
+follower kept 82.6 (fast) to 88.3 degrees (slow) and the buffer 82.5
+(slow_hot) to 84.5 degrees (fast_cold), the bare pad setting the
+buffer's worst case at every corner. The loop bench's test cases build the same
 two-pole loop on the follower's and the buffer's probe points, where the
 probe sources carry the driven node on plus, and check the margin
 against its closed form for each.
@@ -2089,7 +2105,14 @@ Matrix order and the transient figures
    from 1.44667 to 1.41030% and its off current from 0.0038 to 0.0009 uA:
    the transient's step sequence follows the matrix, and the error is
    the LNA current averaged over 2 us with the coils' numerical ringing
-   in it. settle_us, step_peak and step_dip kept their printed digits.
+   in it. settle_us, step_peak and step_dip kept their printed digits
+   at tt. In the clean-clone CI run of 59aeec7, against that of
+   bf0e090, settle_us at fast went from 3.05 to 1.43 us and at slow
+   from 1.93 to 2.07 us, the second step_peak figure at slow from 1.039
+   to 1.012 and function at fast from 2.082 to 2.059%, with no circuit
+   change: the settling time is read where a decaying, ringing error
+   last leaves 3%, so it moves by whole ringing periods with the step
+   sequence.
 
 10.5 Brown-out
 --------------

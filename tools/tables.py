@@ -54,6 +54,7 @@ DESCRIPTION = {
     "step_dip_width_up": "step_dip at the edges that raise the width code",
     "step_dip_width_down": "step_dip at the edges that lower the width code",
     "vlna_step_settle": "Settling after a 1 us VLNA step from VDD - 100 mV to VDD + 50 mV",
+    "settle_mismatch_us": "Settling of the window bench's steps, 20 mismatch samples",
     "follower_pm": "Follower loop phase margin, window open, WIDTH 0 and 15, CUR 1 and 7",
     "buffer_pm": "Pad buffer loop phase margin, TEST = 10, pad at 10 Mohm and 100 pF and bare",
     "settle_us": "Time from a code edge until the LNA current stays within 3%",
