@@ -5,7 +5,7 @@ PYTHON         ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF        ?= signoff
 CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES        := finger lna loop dnl pad trim trimmed startup supply supply_split psrr testmode function gm noise mismatch model yield
+BENCHES        := finger lna loop dnl pad trim trimmed startup supply supply_split psrr testmode function gm noise mismatch model yield window
 HEADER         := | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 
 .PHONY: all tt test pytest signoff layout plots clean
@@ -55,12 +55,32 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn reference's configuration runs beside the whole circuit's,
+# its log printed when both are done, because alone it kept most cores
+# idle for the last minutes of each run. Either failing fails the target.
 signoff: layout
 	@echo "open items (signoff/pending):"; cat signoff/pending
-	@for config in $(CONFIGS); do \
+	@mkdir -p build
+	@background=""; foreground=""; \
+	for config in $(CONFIGS); do \
+	  case $$config in *_ref.toml) background="$$background $$config";; *) foreground="$$foreground $$config";; esac; \
+	done; \
+	pids=""; \
+	for config in $$background; do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config > build/signoff_run_$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for config in $$foreground; do \
 	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $$background; do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; cat build/signoff_run_$$name.log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -20,17 +20,17 @@ CDEC      VDD     0       100p
 * ----------------------------------------------------------------------
 * Code sequence
 * ----------------------------------------------------------------------
-* A 30 us start-up at the first code, then holds of 12 us.
-*   time us   0   30   42   54
+* A 20 us start-up at the first code, then holds of 12 us.
+*   time us   0   20   32   44
 *   WIDTH     0   15    1   15
 *   CUR       7    7    1    1
 * TRIM 16 and TEST 00 throughout.
-VW3       PW3     0       PWL(0 0 30u 0 30.001u {vdd} 42u {vdd} 42.001u 0 54u 0 54.001u {vdd})
-VW2       PW2     0       PWL(0 0 30u 0 30.001u {vdd} 42u {vdd} 42.001u 0 54u 0 54.001u {vdd})
-VW1       PW1     0       PWL(0 0 30u 0 30.001u {vdd} 42u {vdd} 42.001u 0 54u 0 54.001u {vdd})
-VW0       PW0     0       PWL(0 0 30u 0 30.001u {vdd})
-VC2       PC2     0       PWL(0 0 1u {vdd} 42u {vdd} 42.001u 0)
-VC1       PC1     0       PWL(0 0 1u {vdd} 42u {vdd} 42.001u 0)
+VW3       PW3     0       PWL(0 0 20u 0 20.001u {vdd} 32u {vdd} 32.001u 0 44u 0 44.001u {vdd})
+VW2       PW2     0       PWL(0 0 20u 0 20.001u {vdd} 32u {vdd} 32.001u 0 44u 0 44.001u {vdd})
+VW1       PW1     0       PWL(0 0 20u 0 20.001u {vdd} 32u {vdd} 32.001u 0 44u 0 44.001u {vdd})
+VW0       PW0     0       PWL(0 0 20u 0 20.001u {vdd})
+VC2       PC2     0       PWL(0 0 1u {vdd} 32u {vdd} 32.001u 0)
+VC1       PC1     0       PWL(0 0 1u {vdd} 32u {vdd} 32.001u 0)
 VC0       PC0     0       PWL(0 0 1u {vdd})
 
 * code drivers, 1 kohm
@@ -63,9 +63,9 @@ XLNA      VLNAC   0       RF_BIAS CAS3 CAS2 CAS1 CAS0 lna_core
 .control
 save i(vmlna) i(v.xb.viref) v(xb.win) v(rf_bias) v(xb.vg)
 * the function bench's step limit
-tran 50n 66u uic
+tran 50n 56u uic
 let tlast = time[length(time) - 1]
-if tlast < 65.9u
+if tlast < 55.9u
   echo "window: transient stopped at $&tlast s, no figures"
   quit 1
 end
@@ -86,9 +86,9 @@ let ilna = i(vmlna)
 set tranplot = $curplot
 setplot new
 set gridplot = $curplot
-compose starts values 30u 42u 54u
-compose stops  values 42u 54u 66u
-let points = floor(66u/10n + 0.5) + 1
+compose starts values 20u 32u 44u
+compose stops  values 32u 44u 56u
+let points = floor(56u/10n + 0.5) + 1
 let t = vector(points)*10n
 setscale t
 let raw = interpolate({$tranplot}.ilna)
