@@ -1853,6 +1853,15 @@ Solver options
    gmin factors of 3 to 100, itl2 of 10 to 200, spice3-style gmin steps
    and node damping gave 516 to 958 iterations against 569.
 
+A continued sweep in the dnl bench, with a fallback
+   The dnl bench's current-code sweep was tried once more, each code
+   that failed the bench's tests solved again alone at the default
+   reltol. At slow, 4 of 20 samples fell back at one code each, and
+   every sample gave a DNL. At tt two samples took 16.7 s of CPU against
+   17.4 s for one operating point a code, because most continued code
+   steps still fall back to gmin stepping inside the sweep, and the DNL
+   moved by up to 0.19% of its value (reltol 1e-5). It was not kept.
+
 Tolerance of a continued point
    On the model bench's finger deck at fast_cold a continued sweep at
    reltol 1e-5 left the larger currents (VG above 1 V) up to 1e-5 of
