@@ -55,32 +55,12 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn reference's configuration runs beside the whole circuit's,
-# its log printed when both are done, because alone it kept most cores
-# idle for the last minutes of each run. Either failing fails the target.
 signoff: layout
 	@echo "open items (signoff/pending):"; cat signoff/pending
-	@mkdir -p build
-	@background=""; foreground=""; \
-	for config in $(CONFIGS); do \
-	  case $$config in *_ref.toml) background="$$background $$config";; *) foreground="$$foreground $$config";; esac; \
-	done; \
-	pids=""; \
-	for config in $$background; do \
-	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run $$config > build/signoff_run_$$name.log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	status=0; \
-	for config in $$foreground; do \
+	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
-	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $$background; do \
-	  name=$$(basename $$config .toml); \
-	  echo "signoff run $$config"; cat build/signoff_run_$$name.log; \
-	done; \
-	exit $$status
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
 
 clean:
 	rm -rf build

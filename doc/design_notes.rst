@@ -1944,7 +1944,10 @@ bf0e090. The model and yield benches, whose finger decks now continue
 their sweeps, took 0.98 and 0.99 times as long; the new window bench
 took 399 s and the loop bench, with its two new probes, 1.51 times as
 long. Scaled by 1.35, the run would have taken about 19.7 minutes and
-8,300 s; as measured it misses both targets.
+8,300 s; as measured it misses both targets. Running the drawn
+reference's configuration beside the whole circuit's was tried in the
+clean-clone run of 401679c: it took 27 min 38 s, the two runs sharing
+the eight cores, and it was not kept.
 
 The benches that solve one operating point a code (lna, loop, noise,
 mismatch, model) and the transient benches (function, startup, testmode)
@@ -2127,13 +2130,31 @@ Matrix order and the transient figures
 --------------
 
 Not built. The hold senses I_REF alone, and a dip of VDD and VLNA to
-1.3 or 1.4 V leaves I_REF above its 1 uA trip (design review, W1). A
-hold that re-arms at a supply level needs a trip between the deepest
-such dip and the 1.62 V supply end, about 1.45 to 1.55 V, over
-process and -40 to 85 C, which a threshold-based detector on this kit
-does not give without a reference voltage; a detector of the supply's
-return that opens the window would leave VG itself raised by the loop
-during the dip. It stands in signoff/pending with the brownout rows.
+1.3 or 1.4 V leaves I_REF above its 1 uA trip (design review, W1). The
+brownout bench dips both supplies, with the code pins on them, to 1.4,
+1.3, 1.2 and 0.9 V for 10 us with 1 us edges at WIDTH 15, CUR 7, and
+prints the largest LNA current from each dip's start to 50 us after its
+return against the programmed value, and the settling within 3% from
+the return. Run once at tt and fast_cold (``signoff sim`` on the
+schematic with the extracted reference), the circuit as built peaked at
+1.310, 1.365 and 1.233 at tt and 1.590, 1.609 and 1.165 at fast_cold
+for the dips to 1.4, 1.3 and 1.2 V, settling in 7.6 to 12.6 us; the dip
+to 0.9 V fires the hold, opens the window on its release and peaks at
+1.06 to 1.08, settling in 2.5 to 3.3 us.
+
+An idealised supply detector that forced HOLD high while VDD was under
+1.5 V (a switch in the bench, not a circuit) brought every dip to the
+hold's path: peaks of 1.07 to 1.12 and settling in 1.5 to 3.8 us at
+both corners. So re-arming the hold at a supply level would meet both
+rows. The transistor detector needs a trip between the deepest such dip
+(1.4 V) and the 1.62 V supply end over process and -40 to 85 C. A
+divider against a threshold voltage moves its trip by the threshold's
+spread over the divider ratio, about 0.4 V here, and one against I_REF
+times a resistor (the hold's own sense) follows absolute temperature,
+about 0.3 V over the range; a trip that narrow needs a reference voltage
+that the design has not got. No transistor detector was built, so the
+rows brownout_peak and brownout_settle_us are not written yet, and the
+bench stands in signoff/espyn.toml with no row, run by hand.
 
 10.6 Wake-ups at the cold process splits
 ----------------------------------------

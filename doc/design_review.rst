@@ -434,8 +434,11 @@ signoff/pending.
        I_REF above the hold's trip, and the LNA peaks 1.309 times on the
        return at tt (1.587 at fast_cold).
      - serious
-     - Not built yet; the hold's comment now says that it senses I_REF
-       alone (design notes, section 10.5).
+     - Not built. The brownout bench reproduces the case (1.310 at tt,
+       1.609 at fast_cold), and an idealised 1.5 V supply detector
+       forcing the hold meets 1.25 and 5 us; a transistor trip that
+       narrow needs a reference voltage (design notes, section 10.5).
+       The hold's comment now says that it senses I_REF alone.
      - signoff/pending (review_w1)
    * - W2
      - The follower leaves RF_BIAS 1.0 to 1.2 mV from VG when the window
