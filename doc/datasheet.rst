@@ -128,12 +128,13 @@ are the five of the specification.
 The table below gives every row of the specification with its limit and
 the worst, typical (tt) and best figure over the five corners. It is
 written by tools/tables.py from the values of one CI run: ``.ci/run``
-on a clean clone of commit 59aeec7 (24 December 2026), whose
+on a clean clone of commit fa7762e (24 December 2026), whose
 ``signoff run`` gave SIGNOFF PASS on both configurations. Against the
 run of bf0e090, the supply row now takes the TEST code that draws most,
 the transient figures moved with the two 0 V probe sources of the bench
 top (design notes, section 10.4), and the rows from step_dip_width_up
-on are new. The commits after it change only documents. The
+on are new; against the run of 59aeec7 only the window bench's figures
+moved, its steps now starting after 20 us. The commits after it change only documents. The
 reference espyn_ref is drawn and every bench simulates its extraction
 (capacitance only). The other six cells are schematic with junction
 areas and estimated wire loads. The source column says "extracted" for
@@ -448,8 +449,8 @@ name.
      - schematic
    * - Settling of the window bench's steps, 20 mismatch samples [settle_mismatch_us] (S)
      - at most 5
-     - 6.24
-     - 6.24
+     - 6.23
+     - 6.23
      - -
      - us
      - schematic

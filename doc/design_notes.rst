@@ -1949,6 +1949,14 @@ reference's configuration beside the whole circuit's was tried in the
 clean-clone run of 401679c: it took 27 min 38 s, the two runs sharing
 the eight cores, and it was not kept.
 
+The last clean-clone CI run, of fa7762e, was green in 29 min 6 s, its
+benches summing to 11,433 s for the whole circuit and 530 s for the
+drawn reference (11,963 s). Its only change of figures against the run
+of 59aeec7 is the window bench's. The machine's speed wandered from run
+to run that day: the testmode bench, whose deck and circuit did not
+change between the two runs, took 360 s in one and 550 s in the other,
+and noise 1,227 s and 1,538 s. Both targets are missed as measured.
+
 The benches that solve one operating point a code (lna, loop, noise,
 mismatch, model) and the transient benches (function, startup, testmode)
 keep their run time. The loop bench solves two operating points a code,
@@ -2000,8 +2008,11 @@ prints each step's settling time, the time the window stays open, the
 LNA error and RF_BIAS less VG when it closes. With the follower as built
 (pair W = 20 um, L = 0.5 um, mirrors at L = 1 um, tail 6 uA) the
 settling spread over 1.39 to 6.24 us, 5 of 20 samples over 5 us, with
-0.84 to 6.47 mV between RF_BIAS and VG at the close (holds of 12 us;
-with holds of 15 us, 1.34 to 6.7 us and 7 over 5 us).
+0.84 to 6.47 mV between RF_BIAS and VG at the close (holds of 12 us
+after a start-up of 30 us, in the clean-clone CI run of 59aeec7; with
+holds of 15 us, 1.34 to 6.7 us and 7 over 5 us). With the start-up cut
+to 20 us the CI run of fa7762e gave 1.38 to 6.23 us, 5 over 5 us, and
+0.81 to 6.42 mV.
 
 A faster measure served the sizing: the follower's DC offset with the
 window held open at WIDTH 15, CUR 1 over the same 20 samples. As built

@@ -445,7 +445,8 @@ signoff/pending.
        closes, and no bench runs the window with mismatch.
      - serious
      - The window bench runs the slowest steps on 20 samples at tt:
-       1.39 to 6.24 us, 5 samples over 5 us, with 3.3 mV of follower
+       1.38 to 6.23 us in the clean-clone CI run of fa7762e (schematic),
+       5 samples over 5 us, with 3.3 mV of follower
        offset at one sigma. Four sizing attempts met 5 us only with the
        follower's margin under 55 degrees at slow_hot, so the follower
        stays as built (design notes, section 10.2).

@@ -40,7 +40,7 @@ The top cell espyn_top (ip/espyn_top.spice) has the ports below. Codes are stati
 
 ## 3 Results
 
-The table follows section 5 (Electrical characteristics) of the Espyn datasheet, with the same figures, and tools/tables.py writes both from the values of one CI run: `.ci/run` on a clean clone of commit 59aeec7 (24 December 2026), whose `signoff run` gave SIGNOFF PASS on both configurations. Against the run of bf0e090, the supply row now takes the TEST code that draws most, the transient figures moved with the two 0 V probe sources of the bench top (design notes, section 10.4), and the rows from step_dip_width_up on are new. The commits after it change only documents. The reference espyn_ref is drawn, and every bench simulates its extraction (capacitance only). The other six cells are schematic, with junction areas and estimated wire loads. In the source column, "extracted" means the drawn reference alone in signoff/espyn_ref.toml, "schematic" the whole circuit with the extracted reference, and "model" the Python model. Where a bench runs several cases or samples at a corner, the corner stands for its worst one, and the worst figure names its corner; a printed row with no limit gives the span of its values. Project rows are marked (P) and stretch rows, which gate nothing, (S). The datasheet's section 6 gives the dynamic rows at each corner.
+The table follows section 5 (Electrical characteristics) of the Espyn datasheet, with the same figures, and tools/tables.py writes both from the values of one CI run: `.ci/run` on a clean clone of commit fa7762e (24 December 2026), whose `signoff run` gave SIGNOFF PASS on both configurations. Against the run of bf0e090, the supply row now takes the TEST code that draws most, the transient figures moved with the two 0 V probe sources of the bench top (design notes, section 10.4), and the rows from step_dip_width_up on are new; against the run of 59aeec7 only the window bench's figures moved, its steps now starting after 20 us. The commits after it change only documents. The reference espyn_ref is drawn, and every bench simulates its extraction (capacitance only). The other six cells are schematic, with junction areas and estimated wire loads. In the source column, "extracted" means the drawn reference alone in signoff/espyn_ref.toml, "schematic" the whole circuit with the extracted reference, and "model" the Python model. Where a bench runs several cases or samples at a corner, the corner stands for its worst one, and the worst figure names its corner; a printed row with no limit gives the span of its values. Project rows are marked (P) and stretch rows, which gate nothing, (S). The datasheet's section 6 gives the dynamic rows at each corner.
 
 <!-- results table -->
 | Row | Limit | Worst | Typical (tt) | Best | Unit | Source |
@@ -85,12 +85,12 @@ The table follows section 5 (Electrical characteristics) of the Espyn datasheet,
 | step_dip at the edges that raise the width code [step_dip_width_up] (S) | printed | 0.06199 to 0.06387 | 0.06334 | - | - | schematic |
 | step_dip at the edges that lower the width code [step_dip_width_down] (S) | printed | 0.08544 to 0.1178 | 0.1115 | - | - | schematic |
 | Settling after a 1 us VLNA step from VDD - 100 mV to VDD + 50 mV [vlna_step_settle] (S) | printed | 2.99 to 5.28 | 4.1 | - | us | schematic |
-| Settling of the window bench's steps, 20 mismatch samples [settle_mismatch_us] (S) | at most 5 | 6.24 | 6.24 | - | us | schematic |
+| Settling of the window bench's steps, 20 mismatch samples [settle_mismatch_us] (S) | at most 5 | 6.23 | 6.23 | - | us | schematic |
 | Follower loop phase margin, window open, WIDTH 0 and 15, CUR 1 and 7 [follower_pm] (P) | at least 55 | 82.58 (fast) | 85.11 | 88.33 | deg | schematic |
 | Pad buffer loop phase margin, TEST = 10, pad at 10 Mohm and 100 pF and bare [buffer_pm] (P) | at least 55 | 82.46 (slow_hot) | 83.56 | 84.5 | deg | schematic |
 <!-- end of results table -->
 
-The replica's mismatch spreads the LNA current far more than the 3% that the specification holds at the corners without mismatch (sigma 5.2 to 31.3% at tt), because one replica finger carries the mismatch that the LNA unit averages over 50 (design notes, section 6.3). The noise stretch row misses at every corner (5.91 to 10.47 nV/rtHz), from the single replica finger's flicker noise at WIDTH 0. The trim yield (90.2 to 99.95%) is limited by the core current's mismatch at the corners where the resistor is far from typical (design notes, section 7.3). A width step up at a fixed current code sets the lower bias before the new LNA units join, so for up to about 2 us the old units alone carry it: WIDTH 0 to 15 at CUR 7 dips to 0.063 of the programmed value at tt (step_dip_width_up), while the edges that lower the width code dip to 0.085 to 0.118 (step_dip_width_down; WIDTH 15 to 0 at CUR 7 to 0.19 at tt). With the settling window held open the loop margin falls to 70.0 degrees at slow_hot, against 75.3 with it shut; the follower's own loop keeps 82.6 degrees or more and the pad buffer's 82.5 or more at every corner. The follower leaves RF_BIAS 3.3 mV from VG at one sigma when the window shuts, so in the window bench 5 of 20 mismatch samples at tt settle in more than 5 us (1.39 to 6.24 us, settle_mismatch_us, a stretch row until the follower meets it; design notes, section 10.2). A dip of both supplies to 1.3 or 1.4 V is not caught by the power-up hold, which senses I_REF alone (signoff/pending, review_w1).
+The replica's mismatch spreads the LNA current far more than the 3% that the specification holds at the corners without mismatch (sigma 5.2 to 31.3% at tt), because one replica finger carries the mismatch that the LNA unit averages over 50 (design notes, section 6.3). The noise stretch row misses at every corner (5.91 to 10.47 nV/rtHz), from the single replica finger's flicker noise at WIDTH 0. The trim yield (90.2 to 99.95%) is limited by the core current's mismatch at the corners where the resistor is far from typical (design notes, section 7.3). A width step up at a fixed current code sets the lower bias before the new LNA units join, so for up to about 2 us the old units alone carry it: WIDTH 0 to 15 at CUR 7 dips to 0.063 of the programmed value at tt (step_dip_width_up), while the edges that lower the width code dip to 0.085 to 0.118 (step_dip_width_down; WIDTH 15 to 0 at CUR 7 to 0.19 at tt). With the settling window held open the loop margin falls to 70.0 degrees at slow_hot, against 75.3 with it shut; the follower's own loop keeps 82.6 degrees or more and the pad buffer's 82.5 or more at every corner. The follower leaves RF_BIAS 3.3 mV from VG at one sigma when the window shuts, so in the window bench 5 of 20 mismatch samples at tt settle in more than 5 us (1.38 to 6.23 us, settle_mismatch_us, a stretch row until the follower meets it; design notes, section 10.2). A dip of both supplies to 1.3 or 1.4 V is not caught by the power-up hold, which senses I_REF alone (signoff/pending, review_w1).
 
 ## 4 Use
 
