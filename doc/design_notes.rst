@@ -2167,8 +2167,21 @@ that the design has not got. No transistor detector was built, so the
 rows brownout_peak and brownout_settle_us are not written yet, and the
 bench stands in signoff/espyn.toml with no row, run by hand.
 
-10.6 Wake-ups at the cold process splits
-----------------------------------------
+10.6 Wake-ups at the process splits
+-----------------------------------
 
-Not run on this follower. The review's crossings (sf, 1.62 V, -40 C and
-fs, 1.98 V, -40 C) stand in signoff/pending.
+The function bench was run once outside CI at the process splits sf and
+fs, at 1.62 and 1.98 V and at -40 and 85 C, with the resistors and
+capacitors high, on the schematic with the extracted reference (a
+configuration of those eight corners written for the run and not kept;
+``signoff sim`` with eight cores, on fa7762e's circuit). settle_us came
+out at 4.59 us (sf, 1.62 V, -40 C), 2.94 (sf, 1.62 V, 85 C), 3.11 (sf,
+1.98 V, -40 C), 6.28 (sf, 1.98 V, 85 C), 2.34 (fs, 1.62 V, -40 C),
+1.89 (fs, 1.62 V, 85 C), 6.42 (fs, 1.98 V, -40 C) and 4.19 us (fs,
+1.98 V, 85 C), so two of the eight miss 5 us. Both misses are the
+wake-up from CUR 0 to 4 at WIDTH 7 (600 us into the run); at sf, 1.98 V,
+85 C the step from CUR 7 to 1 at WIDTH 15 also takes 5.75 us. step_peak
+stayed at or under 1.158 (sf, 1.62 V, -40 C). The follower is as built,
+so its offset and turn-off, which the review found to leave RF_BIAS 2.2
+to 2.5 mV below VG at the hand-over, still set these; they stand in
+signoff/pending (review_w7).

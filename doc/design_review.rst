@@ -501,5 +501,9 @@ signoff/pending.
      - Wake-ups settle in 6.5 us at sf, 1.62 V, -40 C and 7.58 us at fs,
        1.98 V, -40 C, crossings outside the five corners.
      - serious
-     - Not built yet.
+     - Not built: the follower is as built (W2). Run once outside CI at
+       the eight splits of sf and fs, 1.62 and 1.98 V, -40 and 85 C,
+       the wake-up from CUR 0 to 4 at WIDTH 7 misses 5 us at sf, 1.98 V,
+       85 C (6.28 us) and fs, 1.98 V, -40 C (6.42 us) (design notes,
+       section 10.6).
      - signoff/pending (review_w7)
