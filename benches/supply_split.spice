@@ -168,8 +168,9 @@ echo "split_error_pct = $worst"
 * VLNA step at WIDTH 15, CUR 7
 * ----------------------------------------------------------------------
 * VLNA steps from VDD - 100 mV to VDD + 50 mV in 1 us, from 1 us on. No
-* code edge comes with it, so the window stays shut and WIN and the
-* hold-over timer keep their ties. The settling time runs from the
+* code edge comes with it, so the window stays shut, WINB and the
+* hold-over timer keep their ties, and the tie check below would show
+* the window logic trying to open it. The settling time runs from the
 * start of the step to the last 10 ns sample outside 3% of the final
 * current (the mean of the last 2 us), on the current averaged over
 * 200 ns, which removes the coils' ringing, as in the function bench.

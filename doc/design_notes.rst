@@ -1998,6 +1998,11 @@ two-pole loop on the follower's and the buffer's probe points, where the
 probe sources carry the driven node on plus, and check the margin
 against its closed form for each.
 
+Two decks outside the bench top, the model bench's bias deck and the
+yield bench's distribution deck, place espyn_mux themselves; the new
+port left their instances one node short and ngspice stopped on them.
+They now join PAD_SENSE to PAD as the top does.
+
 10.2 The window under mismatch
 ------------------------------
 

@@ -49,7 +49,6 @@ def test_ties_name_existing_nodes(deck):
     text = deck.read_text()
     inst = bench_instance(deck)
     bench_body = subckt_lines(ROOT / "benches" / "espyn_bench.spice", "espyn_bench")
-    bench_nets = nodes_of(bench_body)
     settle_nets = nodes_of(subckt_lines(ROOT / "ip" / "espyn_settle.spice", "espyn_settle"))
     assert re.search(r"^XSETTLE\s.*\bespyn_settle\s*$", bench_body, re.M)
     win = re.search(r"^RWINTIE\s+(\S+)\s", text, re.M)
