@@ -42,7 +42,7 @@ tt: layout
 # Datasheet plots
 # ----------------------------------------------------------------------
 # The loop bench runs at every corner to find the lowest margin, which
-# took 14 of the 20 minutes that this target needed for b45c706, two
+# took 17 of the 25 minutes that this target needed for 49fbe16, two
 # benches at a time.
 plots: layout
 	$(PYTHON) tools/plots.py
