@@ -5,7 +5,7 @@ PYTHON         ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF        ?= signoff
 CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES        := finger lna loop dnl pad trim trimmed startup supply supply_split psrr testmode function gm noise mismatch model yield window
+BENCHES        := finger lna loop dnl pad trim trimmed startup supply supply_split psrr testmode function gm noise mismatch model yield window brownout
 HEADER         := | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 
 .PHONY: all tt test pytest signoff layout plots clean

@@ -37,10 +37,6 @@ RT0       0       TRIM0   1k
 * pad on the tester's 10 Mohm (TEST = 00 isolates it)
 RPAD      PAD     0       10meg
 
-* idealised supply-level re-arm of the hold: HOLD forced high below 1.5 V
-BDET      DET 0 V = v(vdd) < 1.5 ? 1 : 0
-SHOLD     VDD xb.hold DET 0 SWHOLD
-.model SWHOLD sw vt=0.5 vh=0 ron=10 roff=1e12
 XB        VDD 0 VLNA TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 WIDTH3 WIDTH2 WIDTH1 WIDTH0
 + CUR2 CUR1 CUR0 TEST1 TEST0 RF_BIAS CAS3 CAS2 CAS1 CAS0 PAD X X espyn_bench
 * The meter takes the LNA's own branch of VLNA, as in the function bench.
@@ -97,13 +93,18 @@ while k < length(starts)
   end
   let programmed = 30*7*reference
   let peak = vecmax(raw[first, final])/programmed
+  if peak <= 0
+    echo "brownout: no positive LNA current around dip $&k"
+    quit 1
+  end
   let window = smooth[back - 10, final - 20]
   let since = t[back, final - 10] - t[back]
   let settle = 1e6*vecmax((abs(window - programmed) gt 0.03*programmed)*since)
   let held = vecmax(hold[first, final]) gt 0.9
+  let heldus = 1e6*10n*(final - first + 1)*mean(hold[first, final] gt 0.5)
   let opened = vecmax(win[back, final]) gt 0.9
   let depth = depths[k]
-  echo "dip to $&depth V: peak $&peak of programmed, settled $&settle us after the return, hold fired $&held, window opened $&opened"
+  echo "dip to $&depth V: peak $&peak of programmed, settled $&settle us after the return, hold fired $&held for $&heldus us, window opened $&opened"
   if peak > peakworst
     let peakworst = peak
   end

@@ -592,7 +592,25 @@ circuit. The table gives the worst of the two ramps at each corner.
 
 .. end of corner table: power-up
 
-6.3 Supply rejection and the LNA supply
+6.3 Supply dips
+---------------
+
+A fall of VDD of more than about 100 mV below its recent peak, faster
+than about 3 mV/us, re-arms the power-up hold until VDD is back within
+about 100 mV of that peak. The loop restarts through the settling
+window on the return, so RF_BIAS does not climb while the LNA starves
+in the dip. A step down of more than 100 mV that stays holds the bias
+lines until the detector has bled down to the new supply, up to about
+100 us for 1.98 to 1.62 V. The brownout bench dips VDD and VLNA
+together, with the code pins on them, to 1.4, 1.3, 1.2 and 0.9 V for
+10 us with 1 us edges at WIDTH 15, CUR 7. The table gives the worst dip
+at each corner.
+
+.. corner table: supply dips
+
+.. end of corner table: supply dips
+
+6.4 Supply rejection and the LNA supply
 ---------------------------------------
 
 Both supplies carry the same ripple in the psrr bench, at WIDTH 0 and 15
@@ -651,7 +669,7 @@ to VDD + 50 mV. The table gives the worst code at each corner.
 
 .. end of corner table: supply
 
-6.4 Test modes and loading
+6.5 Test modes and loading
 --------------------------
 
 The testmode bench takes TEST 01 to 10 to 00 at WIDTH 15, CUR 7 and at

@@ -1745,6 +1745,33 @@ The sweep itself
    current moved by 9.6e-4 of its value at the default reltol and by
    1.9e-7 at 1e-5.
 
+The first three points of a sweep
+   Every DC sweep solves its first three points by gmin stepping, even
+   when the swept source drives nothing: on the lna bench's circuit at
+   WIDTH 15, CUR 7, tt (KLU, reltol 1e-5, outside the compatibility
+   mode) sweeps of 2, 3, 4, 5 and 6 points stepped gmin 2, 3, 3, 3 and 3
+   times, and from the fourth point on each point took 2 iterations. An
+   operating point or a short sweep of the same point just before did not
+   spare points 2 and 3 (4 and 6 gmin steppings). A sweep therefore pays
+   three operating points before it saves any.
+
+Cold start with every node held
+   Each of the 316 named nodes of the lna bench's circuit was held at its
+   own solved voltage through a 1e12 H inductor (closed at DC, open in
+   AC) and the operating point solved again from scratch (tt, WIDTH 15,
+   CUR 7). With Sparse it converged by direct Newton in 7 iterations, with
+   the same LNA current to 2e-11 of its value. With KLU direct Newton
+   failed and gmin stepping took 1277 iterations; taking out either
+   device of espyn_settle's RESET inverter (XRSP or XRSN) brought it to 9,
+   although both of its nodes were held. The cause of that difference was
+   not found. With Sparse, holding the 71 nodes of the OTA, the reference
+   and the loop (X, VG, RF_BIAS, VBP, IREF, ICOPY) left 210 iterations,
+   the 253 nodes of every cell but the reference 325, and the 272 nodes
+   of the bench top 7. With nothing held the same point took 581
+   iterations (Sparse) and 634 (KLU). Newton's trouble from a cold start
+   is therefore spread over most of the circuit, the logic included,
+   rather than held at one node that lacks a DC path.
+
 9.2 Changes kept
 ----------------
 
@@ -1915,6 +1942,43 @@ Continuation at the fast corners
    is what stops Newton from continuing, as it is what makes gmin
    stepping slow. No hold was kept, since the code sweep must see the
    loop as built.
+
+A second circuit for the repeated operating point
+   In the loop bench both injections of a code solve the same operating
+   point. A second copy of the circuit, loaded beside the first with the
+   272 bench-top nodes held through 1e12 H inductors at the first
+   injection's solution, solved it in 7 iterations with Sparse, but its
+   AC pass then took 0.43 s on Sparse against about 0.19 s on KLU, which
+   cannot be used with the holds (above). The current injection took
+   0.58 s against about 0.8 s: about a tenth of the loop bench, for a
+   second loaded circuit and 816 more equations. It was not kept.
+
+Device bypass
+   ``bypass=1`` took the operating point at WIDTH 15, CUR 7, tt from 634
+   to 1126 iterations, and the LNA current moved by 1.3e-7 of its value.
+
+Direct Newton with more iterations
+   Without gmin stepping first, direct Newton did not converge within
+   300 or 1000 iterations (itl1) with Sparse or KLU at that point, and
+   gmin stepping then took its usual count.
+
+Code steps in a sweep
+   A sweep of CUR 1 to 7 at WIDTH 15, 0 and 7, the bits driven from one
+   swept source, stepped gmin at 17 of 21 points with KLU and with Sparse
+   (three of them the first three points of each sweep). With each code
+   repeated on three points it stepped gmin at 6 of 21 points but took
+   4806 iterations against 3577 for the seven codes at WIDTH 15 alone.
+   One bit ramped in steps of 0.6 V (CUR 6 to 7 at WIDTH 15) continued
+   in 18 to 22 iterations at tt, fast, fast_cold and slow_hot, but a
+   single sweep through the noise bench's 112 codes (CUR up and down in
+   turn at each width, every changing bit ramped over three points a
+   code) stepped gmin at 133 of 334 points and took 94,120 iterations,
+   and over six points a code at 103 of 667 points and 85,697
+   iterations, against about 67,000 for 112 operating points from
+   scratch. Where several bits turn at once, or a ramp ends and another
+   begins, the sweep's linear predictor overshoots. The same sweep with
+   311 nodes held off through 1e18 ohm (for the noise passes to hold
+   them after it) had solved 8 points in 20 minutes and was stopped.
 
 9.4 Where the time stays
 ------------------------
@@ -2145,32 +2209,77 @@ Matrix order and the transient figures
 10.5 Brown-out
 --------------
 
-Not built. The hold senses I_REF alone, and a dip of VDD and VLNA to
-1.3 or 1.4 V leaves I_REF above its 1 uA trip (design review, W1). The
-brownout bench dips both supplies, with the code pins on them, to 1.4,
-1.3, 1.2 and 0.9 V for 10 us with 1 us edges at WIDTH 15, CUR 7, and
-prints the largest LNA current from each dip's start to 50 us after its
-return against the programmed value, and the settling within 3% from
-the return. Run once at tt and fast_cold (``signoff sim`` on the
-schematic with the extracted reference), the circuit as built peaked at
-1.310, 1.365 and 1.233 at tt and 1.590, 1.609 and 1.165 at fast_cold
-for the dips to 1.4, 1.3 and 1.2 V, settling in 7.6 to 12.6 us; the dip
-to 0.9 V fires the hold, opens the window on its release and peaks at
-1.06 to 1.08, settling in 2.5 to 3.3 us.
+The hold first sensed I_REF alone, and a dip of VDD and VLNA to 1.3 or
+1.4 V left I_REF above its 1 uA trip (design review, W1). The brownout
+bench dips both supplies, with the code pins on them, to 1.4, 1.3, 1.2
+and 0.9 V for 10 us with 1 us edges at WIDTH 15, CUR 7. It prints the
+largest LNA current from each dip's start to 50 us after its return
+against the programmed value, and the settling within 3% from the start
+of the return edge. Run at tt and fast_cold on the circuit of fa7762e,
+it peaked at 1.310, 1.365 and 1.233 at tt and 1.590, 1.609 and 1.165 at
+fast_cold for the dips to 1.4, 1.3 and 1.2 V, settling in 7.6 to 12.6
+us. The dip to 0.9 V fired the hold and peaked at 1.06 to 1.08.
 
-An idealised supply detector that forced HOLD high while VDD was under
-1.5 V (a switch in the bench, not a circuit) brought every dip to the
-hold's path: peaks of 1.07 to 1.12 and settling in 1.5 to 3.8 us at
-both corners. So re-arming the hold at a supply level would meet both
-rows. The transistor detector needs a trip between the deepest such dip
-(1.4 V) and the 1.62 V supply end over process and -40 to 85 C. A
-divider against a threshold voltage moves its trip by the threshold's
-spread over the divider ratio, about 0.4 V here, and one against I_REF
-times a resistor (the hold's own sense) follows absolute temperature,
-about 0.3 V over the range; a trip that narrow needs a reference voltage
-that the design has not got. No transistor detector was built, so the
-rows brownout_peak and brownout_settle_us are not written yet, and the
-bench stands in signoff/espyn.toml with no row, run by hand.
+An idealised detector in the bench, forcing HOLD high while VDD was
+under 1.5 V, brought every dip to the hold's path and met both limits
+(peaks of 1.07 to 1.12, settling in 1.5 to 3.8 us). A transistor trip
+at a fixed level between 1.4 V and the 1.62 V supply end would need a
+reference voltage: a divider against a threshold moves by about 0.4 V
+over process and temperature, and I_REF times a resistor by about 0.3
+V. The dip detector in espyn_hold therefore compares VDD with its own
+recent peak. PEAK (2 pF) follows VDD up through a diode-connected pfet
+and down only by a 5 nA bleed. A pfet of 128 units of that diode, at
+the same source-gate drop, outweighs a 40 nA sink sixteen times, so its
+drain falls and re-arms the hold once VDD has fallen about 100 mV below
+PEAK (n kT/q ln 16 in weak inversion) faster than the bleed can follow,
+about 3 mV/us. The hold's own hysteresis switch stays on
+the I_REF trip alone, so a dip does not move that trip. Both sinks hang
+from the reference, so with I_REF gone the detector stays quiet and the
+I_REF trip holds. A slow fall or a rising supply never trips it; a step
+down deeper than 100 mV that stays holds the lines until PEAK has bled
+down to the new supply, up to about 100 us for a step from 1.98 to 1.62
+V. The cell draws about 2.6 uA more (supply row 142.3 against 139.7 uA
+at tt).
+
+The first cut bled PEAK at 20 nA with 32 units against the sink: at
+slow_hot the dip to 1.4 V, 0.22 V deep, released the hold after 5.45 us,
+inside the dip, and the loop settled 4.76 us after the return with the
+window shut. A bleed of 5 nA and 128 units hold it for the whole dip
+at every corner. Runs of single benches at each corner (``signoff sim
+... brownout``, schematic with the extracted reference) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak
+     - Settling (us)
+     - Hold (us), dips to 1.4, 1.3, 1.2 V
+   * - tt
+     - 1.106
+     - 2.55
+     - 10.1, 10.1, 10.1
+   * - slow
+     - 1.071
+     - 3.92
+     - 8.9, 9.1, 7.7
+   * - fast
+     - 1.152
+     - 2.10
+     - 10.5, 10.6, 10.6
+   * - slow_hot
+     - 1.119
+     - 2.09
+     - 9.5, 10.1, 10.2
+   * - fast_cold
+     - 1.099
+     - 3.35
+     - 10.0, 9.9, 9.4
+
+The start-up rows (both ramps, every corner), the function, supply and
+test-mode rows at tt were run again with the detector in and held:
+ramp_peak 1.122 at fast_cold against 1.126, settle_us 1.69 against 1.7
+us at tt.
 
 10.6 Wake-ups at the process splits
 -----------------------------------

@@ -416,9 +416,9 @@ part of P4 belong to the VGA channel, which is not built yet.
 The signed-off circuit of commit 80e3cb1 was reviewed by simulation:
 the earlier faults' cases, a supply dip, the window under mismatch, the
 process splits at both temperature ends, and the benches' run time. The
-table gives each case. W3, W4 and W5 are built and covered by rows or
-bench checks (design notes, section 10); the items still open stand in
-signoff/pending.
+table gives each case. W1, W3, W4 and W5 are built and covered by rows
+or bench checks (design notes, section 10). The items still open stand
+in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -434,12 +434,14 @@ signoff/pending.
        I_REF above the hold's trip, and the LNA peaks 1.309 times on the
        return at tt (1.587 at fast_cold).
      - serious
-     - Not built. The brownout bench reproduces the case (1.310 at tt,
-       1.609 at fast_cold), and an idealised 1.5 V supply detector
-       forcing the hold meets 1.25 and 5 us; a transistor trip that
-       narrow needs a reference voltage (design notes, section 10.5).
-       The hold's comment now says that it senses I_REF alone.
-     - signoff/pending (review_w1)
+     - espyn_hold re-arms the hold when VDD falls about 100 mV below its
+       own recent peak faster than about 3 mV/us, and releases it when
+       VDD is back within about 100 mV of that peak, so the loop restarts
+       through the settling window on the return. The brownout bench
+       peaks at 1.07 to 1.15 and settles in 2.1 to 3.9 us at the five
+       corners (design notes, section 10.5).
+     - project rows brownout_peak (at most 1.25) and brownout_settle_us
+       (at most 5 us), every corner
    * - W2
      - The follower leaves RF_BIAS 1.0 to 1.2 mV from VG when the window
        closes, and no bench runs the window with mismatch.

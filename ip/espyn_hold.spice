@@ -3,12 +3,10 @@
 * ----------------------------------------------------------------------
 
 .subckt espyn_hold VDD VSS VBP HOLD
-* The hold senses I_REF alone, through the distribution's gate line VBP,
-* and never VDD: it holds the bias lines from power-up until I_REF
-* reaches 3.6 to 4.3 uA, and holds them again only when I_REF falls
-* under 1 uA. A supply dip that leaves I_REF above that does not re-arm
-* it (design review, W1). Its sense units have no cascode, so the cell
-* takes no cascode gate line.
+* The hold holds the bias lines from power-up until I_REF reaches 3.6 to
+* 4.3 uA, and again when I_REF falls under 1 uA or VDD falls fast below
+* its own recent peak. Its sense units have no cascode, so the cell takes
+* no cascode gate line.
 
 * ----------------------------------------------------------------------
 * Reference sense
@@ -28,7 +26,7 @@ XSU3      DSW      VBP      SM       VDD  sky130_fd_pr__pfet_01v8 w=64   l=4    
 * I_REF falls under 1 uA, 120 to 220 mV of VDD below the release.
 XRS1      SENSE    RMID     VSS      sky130_fd_pr__res_high_po w=0.35 l=1900
 XRS2      RMID     VSS      VSS      sky130_fd_pr__res_high_po w=0.35 l=1300
-XSH       RMID     HOLD     VSS      VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XSH       RMID     HREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------
 * Trip
@@ -53,14 +51,52 @@ XLP4      DET      VSS      LP3      VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20   
 XCK       VDD      DET      sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * ----------------------------------------------------------------------
+* Supply dip
+* ----------------------------------------------------------------------
+* PEAK follows VDD up through XPK and down only by the 5 nA bleed, so
+* it keeps VDD's recent peak less one diode drop. XDC, at the same drop,
+* carries 128 times its current and outweighs a 40 nA sink 16 times while VDD
+* holds.
+* When VDD falls about 100 mV below its peak faster than about 3 mV/us,
+* XDC turns off, DIPC falls and the hold is re-armed until VDD is back
+* within about 100 mV of the peak. The loop cannot follow such a dip,
+* and would otherwise raise RF_BIAS while the LNA starves (design review,
+* W1). With the reference dead the sinks are off and DIPC stays high.
+
+* bias, one distribution unit into an NMOS diode, 2 uA
+XBU       NB       VBP      VDD      VDD  sky130_fd_pr__pfet_01v8 w=64   l=4    ad=18.56  as=18.56  pd=128.58 ps=128.58
+XBD       NB       NB       VSS      VSS  sky130_fd_pr__nfet_01v8 w=10   l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+
+* peak, 5 nA bleed from 2 pF
+XPK       PEAK     PEAK     VDD      VDD  sky130_fd_pr__pfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XPB       PEAK     NB       VSS      VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XCPK      PEAK     VSS      sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* compare, 128 units of XPK against a 40 nA sink
+XDC       DIPC     PEAK     VDD      VDD  sky130_fd_pr__pfet_01v8 w=128  l=2    ad=37.12  as=37.12  pd=256.58 ps=256.58
+XDS       DIPC     NB       VSS      VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=4.2  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+
+* DIPB low during a dip
+XDIP      DIPN     DIPC     VDD      VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XDIN      DIPN     DIPC     VSS      VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XDBP      DIPB     DIPN     VDD      VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XDBN      DIPB     DIPN     VSS      VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+
+* ----------------------------------------------------------------------
 * Output
 * ----------------------------------------------------------------------
 * The first inverter trips low, so DET must fall well below mid-rail,
 * and its long pfet limits the current while DET passes through.
 XI1P      DETB     DET      VDD      VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XI1N      DETB     DET      VSS      VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
-XI2P      HOLD     DETB     VDD      VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XI2N      HOLD     DETB     VSS      VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XI2P      HREF     DETB     VDD      VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XI2N      HREF     DETB     VSS      VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+
+* HOLD = NAND(DETB, DIPB)
+XHPA      HOLD     DETB     VDD      VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XHPB      HOLD     DIPB     VDD      VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XHNA      HOLD     DETB     HN       VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XHNB      HN       DIPB     VSS      VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------
 * Wire estimates
@@ -71,5 +107,7 @@ CWSENSE   SENSE    VSS      10f
 CWDET     DET      VSS      5f
 CWDETB    DETB     VSS      5f
 CWHOLD    HOLD     VSS      30f
+CWPEAK    PEAK     VSS      5f
+CWDIPC    DIPC     VSS      10f
 
 .ends espyn_hold

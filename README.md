@@ -90,7 +90,7 @@ The table follows section 5 (Electrical characteristics) of the Espyn datasheet,
 | Pad buffer loop phase margin, TEST = 10, pad at 10 Mohm and 100 pF and bare [buffer_pm] (P) | at least 55 | 82.46 (slow_hot) | 83.56 | 84.5 | deg | schematic |
 <!-- end of results table -->
 
-The replica's mismatch spreads the LNA current far more than the 3% that the specification holds at the corners without mismatch (sigma 5.2 to 31.3% at tt), because one replica finger carries the mismatch that the LNA unit averages over 50 (design notes, section 6.3). The noise stretch row misses at every corner (5.91 to 10.47 nV/rtHz), from the single replica finger's flicker noise at WIDTH 0. The trim yield (90.2 to 99.95%) is limited by the core current's mismatch at the corners where the resistor is far from typical (design notes, section 7.3). A width step up at a fixed current code sets the lower bias before the new LNA units join, so for up to about 2 us the old units alone carry it: WIDTH 0 to 15 at CUR 7 dips to 0.063 of the programmed value at tt (step_dip_width_up), while the edges that lower the width code dip to 0.085 to 0.118 (step_dip_width_down; WIDTH 15 to 0 at CUR 7 to 0.19 at tt). With the settling window held open the loop margin falls to 70.0 degrees at slow_hot, against 75.3 with it shut; the follower's own loop keeps 82.6 degrees or more and the pad buffer's 82.5 or more at every corner. The follower leaves RF_BIAS 3.3 mV from VG at one sigma when the window shuts, so in the window bench 5 of 20 mismatch samples at tt settle in more than 5 us (1.38 to 6.23 us, settle_mismatch_us, a stretch row until the follower meets it; design notes, section 10.2). A dip of both supplies to 1.3 or 1.4 V is not caught by the power-up hold, which senses I_REF alone (signoff/pending, review_w1).
+The replica's mismatch spreads the LNA current far more than the 3% that the specification holds at the corners without mismatch (sigma 5.2 to 31.3% at tt), because one replica finger carries the mismatch that the LNA unit averages over 50 (design notes, section 6.3). The noise stretch row misses at every corner (5.91 to 10.47 nV/rtHz), from the single replica finger's flicker noise at WIDTH 0. The trim yield (90.2 to 99.95%) is limited by the core current's mismatch at the corners where the resistor is far from typical (design notes, section 7.3). A width step up at a fixed current code sets the lower bias before the new LNA units join, so for up to about 2 us the old units alone carry it: WIDTH 0 to 15 at CUR 7 dips to 0.063 of the programmed value at tt (step_dip_width_up), while the edges that lower the width code dip to 0.085 to 0.118 (step_dip_width_down; WIDTH 15 to 0 at CUR 7 to 0.19 at tt). With the settling window held open the loop margin falls to 70.0 degrees at slow_hot, against 75.3 with it shut; the follower's own loop keeps 82.6 degrees or more and the pad buffer's 82.5 or more at every corner. The follower leaves RF_BIAS 3.3 mV from VG at one sigma when the window shuts, so in the window bench 5 of 20 mismatch samples at tt settle in more than 5 us (1.38 to 6.23 us, settle_mismatch_us, a stretch row until the follower meets it; design notes, section 10.2). A fast dip of VDD more than about 100 mV below its recent peak re-arms the power-up hold, so dips of both supplies to 1.4 V and below peak at 1.07 to 1.15 times the programmed current and settle within 3.9 us of the return (design notes, section 10.5).
 
 ## 4 Use
 
