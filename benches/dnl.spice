@@ -100,6 +100,19 @@ while code < 8
   alter VCUR1 dc=bit1*supply
   alter VCUR0 dc=bit0*supply
   op
+  * A point whose gmin stepping failed falls back to a transient
+  * operating point, which leaves RF_BIAS behind VG. Such a point is
+  * solved once more along another gmin path.
+  if abs(v(rf_bias) - v(xb.vg)) > 1e-5
+    set failedplot = $curplot
+    option gminfactor=3
+    op
+    option gminfactor=10
+    strcmp same $curplot $failedplot
+    if $same = 0
+      destroy $failedplot
+    end
+  end
   strcmp same $curplot $previous
   if $same = 0
     echo "dnl: no operating point at CUR=$&code"

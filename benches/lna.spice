@@ -109,6 +109,19 @@ foreach current 0 1 2 3 4 5 6 7
     let level = ($current - 2*floor($current/2))*$supply
     alter vcur0 dc = $&level
     op
+    * A point whose gmin stepping failed falls back to a transient
+    * operating point, which leaves RF_BIAS behind VG. Such a point is
+    * solved once more along another gmin path.
+    if abs(v(rf_bias) - v(xbench.vg)) > 1e-5
+      set failedplot = $curplot
+      option gminfactor=3
+      op
+      option gminfactor=10
+      strcmp same $curplot $failedplot
+      if $same = 0
+        destroy $failedplot
+      end
+    end
     strcmp same $curplot $previous
     if $same = 0
       echo "lna: no operating point at WIDTH=$width CUR=$current"

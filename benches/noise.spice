@@ -111,6 +111,20 @@ foreach current 1 2 3 4 5 6 7
     let level = ($current - 2*floor($current/2))*$supply
     alter vcur0 dc = $&level
     noise v(xlna.g) vnref lin 5 1meg 5meg 1
+    * A point whose gmin stepping failed falls back to a transient
+    * operating point, which leaves RF_BIAS behind VG. Such a point is
+    * solved once more along another gmin path.
+    strcmp done $curplot noise2
+    if $done = 0
+      setplot op1
+      if abs(v(rf_bias) - v(xbench.vg)) > 1e-5
+        destroy all
+        option gminfactor=3
+        noise v(xlna.g) vnref lin 5 1meg 5meg 1
+        option gminfactor=10
+      end
+      setplot noise2
+    end
     strcmp done $curplot noise2
     if $done ne 0
       echo "noise: no result at WIDTH=$width CUR=$current"
@@ -120,6 +134,11 @@ foreach current 1 2 3 4 5 6 7
       * The noise analysis keeps its operating point (keepopinfo) as op1,
       * the first plot after destroy all; it gives the tie currents.
       setplot op1
+      if abs(v(rf_bias) - v(xbench.vg)) > 1e-5
+        echo "noise: RF_BIAS unsettled at WIDTH=$width CUR=$current"
+        let count = $failed + 1
+        set failed = "$&count"
+      end
       * current in the window and hold-over ties (1 ohm each), in nA
       let tie = 1e9*vecmax(abs(v(vdd) - v(xbench.xsettle.winb)))
       let tiehold = 1e9*vecmax(abs(v(vdd) - v(xbench.xsettle.rtail)))

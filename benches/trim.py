@@ -14,7 +14,7 @@ from espyn.spice import (  # noqa: E402
     run_deck, to_number,
 )
 from espyn.trim import (  # noqa: E402
-    CODES, RESET_CODE, TEST_TEMP_C, TEST_VDD_V, TrimError, pick_code, read_log, run_procedure,
+    CODES, RESET_CODE, TEST_TEMP_C, TEST_VDD_V, TrimError, pick_from_log, run_procedure,
 )
 
 TRIM_VDD = TEST_VDD_V
@@ -105,7 +105,7 @@ def production_trim(workdir, header, netlist, cells):
     # the simulated temperature and supply for the procedure to check.
     log_path = workdir / TESTER_LOG
     write_tester_log(log_path, rows)
-    picked = pick_code(read_log(log_path))
+    picked = pick_from_log(log_path)
     if picked != code:
         raise BenchError(f"{TESTER_LOG} gives code {picked}, the readings gave {code}")
     return picked, {row[0]: row[1] for row in rows}

@@ -782,10 +782,18 @@ The pad is read again at that code. A reading within half a step
 (I_C / 28) of 10 uA confirms it. Otherwise the neighbour toward 10 uA
 is read and the nearer reading wins. A die takes two or three readings.
 
-``python3 -m espyn.trim LOG`` prints the code from a tester log, a CSV
-file with the columns code, pad_ua, temp_c and vdd_v. A log taken away
-from 27 C or 1.80 V, a garbled log, or a die whose code would fall
-outside 0 to 31 is refused with its fault named. The trim bench runs
+``python3 -m espyn.trim LOG`` walks the procedure over a tester log, a
+CSV file with the columns code, pad_ua (uA), temp_c and vdd_v, and
+prints the confirmed code ("code 20") only when the log holds exactly
+the readings that the procedure asks for. An incomplete log is refused
+with the code needed next ("log incomplete: code 21 not read"), and
+readings that the procedure did not ask for, such as a full sweep, are
+refused with their codes. A log taken away from 27 C or 1.80 V, a
+garbled log, or a die whose code would fall outside 0 to 31 is refused
+with its fault named. Every message names the log, and a log whose pad
+currents look like amperes gets a hint about units. While a die is on
+the socket, ``python3 -m espyn.trim --next LOG`` prints the code to read
+next ("next 21"), or "done, code 21". The trim bench runs
 this procedure on the simulated pad at every corner, and the ref_trimmed
 rows judge the result at 1.62 and 1.98 V.
 

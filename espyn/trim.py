@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # trim.py  Production trim of the reference from pad readings
 # ----------------------------------------------------------------------
+import argparse
 import csv
 import math
 import sys
@@ -24,6 +25,10 @@ MOST_STEPS_OFF = 3
 MOST_READINGS = 3
 
 COLUMNS = ("code", "pad_ua", "temp_c", "vdd_v")
+
+# A reference near 10 uA never reads below 1 nA, so a log whose pad
+# currents all do so was written in amperes.
+AMPERES_BELOW_UA = 1e-3
 
 # Decimal readings land a few ulps off a limit they sit exactly on, so
 # every comparison against a limit gets this much slack.
@@ -84,14 +89,14 @@ def by_code(readings):
 # ----------------------------------------------------------------------
 # Tester log
 # ----------------------------------------------------------------------
-def to_number(text, column, line):
+def to_number(text, column):
     try:
         return float(text)
     except ValueError:
-        raise TrimError(f"line {line}: {column} {text!r} is not a number") from None
+        raise TrimError(f"{column} {text!r} is not a number") from None
 
 
-def read_log(path):
+def read_log(path, allow_empty=False):
     """Readings of a tester log, one a row, every one checked."""
     try:
         with open(path, newline="", encoding="utf-8") as log:
@@ -114,7 +119,7 @@ def read_log(path):
         if names.count(name) > 1:
             raise TrimError(f"{path}: column {name} appears twice")
     index = {name: names.index(name) for name in COLUMNS}
-    if len(rows) == 1:
+    if len(rows) == 1 and not allow_empty:
         raise TrimError(f"{path} holds no readings")
 
     readings = []
@@ -123,12 +128,12 @@ def read_log(path):
         if len(row) != len(names):
             raise TrimError(f"{path}, line {line}: {len(row)} fields "
                             f"against {len(names)} columns")
-        values = {name: to_number(row[index[name]].strip(), name, line) for name in COLUMNS}
-        code = values["code"]
-        if math.isfinite(code) and code == int(code):
-            code = int(code)
-        reading = Reading(code, values["pad_ua"], values["temp_c"], values["vdd_v"])
         try:
+            values = {name: to_number(row[index[name]].strip(), name) for name in COLUMNS}
+            code = values["code"]
+            if math.isfinite(code) and code == int(code):
+                code = int(code)
+            reading = Reading(code, values["pad_ua"], values["temp_c"], values["vdd_v"])
             check_reading(reading)
         except TrimError as error:
             raise TrimError(f"{path}, line {line}: {error}") from None
@@ -171,40 +176,81 @@ def neighbour(code, pad_ua, step_ua):
     return other if other in CODES else None
 
 
-def next_code(readings):
-    """Code the tester should read next, or None once the pick is settled."""
-    table = by_code(readings)
+def walk(table):
+    """Codes the procedure asks for, in order, up to the first one not in
+    the table, and the pick once the table settles it (else None)."""
+    asked = [RESET_CODE]
     if RESET_CODE not in table:
-        return RESET_CODE
-    code, step_ua = law_pick(table[RESET_CODE])
-    if code not in table:
-        return code
-    confirm(code, table[code], step_ua)
-    other = neighbour(code, table[code], step_ua)
-    if other is None or other in table:
-        return None
-    return other
+        return asked, None
 
-
-def pick_code(readings):
-    """Trim code from the readings; the reset reading must be among them."""
-    table = by_code(readings)
-    if RESET_CODE not in table:
-        raise TrimError(f"no reading at the reset code {RESET_CODE}")
     code, step_ua = law_pick(table[RESET_CODE])
-    if code not in table:
-        return code
+    if code != RESET_CODE:
+        asked.append(code)
+        if code not in table:
+            return asked, None
     confirm(code, table[code], step_ua)
+
     other = neighbour(code, table[code], step_ua)
-    if other is None or other not in table:
-        return code
+    if other is None:
+        return asked, code
+    if other != RESET_CODE:
+        asked.append(other)
+        if other not in table:
+            return asked, None
     confirm(other, table[other], step_ua)
 
     # nearer reading wins, ties go to the lower code
     low, high = sorted((code, other))
     low_off = abs(table[low] - TARGET_UA)
     high_off = abs(table[high] - TARGET_UA)
-    return low if within(low_off, high_off) else high
+    return asked, low if within(low_off, high_off) else high
+
+
+def code_list(codes):
+    """Codes as text, runs of three or more as first..last."""
+    runs = []
+    for code in sorted(codes):
+        if runs and code == runs[-1][-1] + 1:
+            runs[-1].append(code)
+        else:
+            runs.append([code])
+    parts = []
+    for run in runs:
+        if len(run) >= 3:
+            parts.append(f"{run[0]}..{run[-1]}")
+        else:
+            parts.extend(str(code) for code in run)
+    return ("code " if len(codes) == 1 else "codes ") + ", ".join(parts)
+
+
+def progress(readings):
+    """Code to read next and the pick, one of them None.
+
+    Readings that the procedure does not ask for are refused, since a pick
+    among them would not be the confirmed one."""
+    table = by_code(readings)
+    asked, pick = walk(table)
+    missing = None if pick is not None else asked[-1]
+    stray = set(table) - set(asked)
+    if stray:
+        fault = f"{code_list(stray)} not asked for by the procedure"
+        if missing is not None:
+            fault = f"log incomplete: code {missing} not read, and {fault}"
+        raise TrimError(fault)
+    return missing, pick
+
+
+def next_code(readings):
+    """Code the tester should read next, or None once the pick is settled."""
+    return progress(readings)[0]
+
+
+def pick_code(readings):
+    """Trim code from exactly the readings that the procedure asks for."""
+    missing, pick = progress(readings)
+    if missing is not None:
+        raise TrimError(f"log incomplete: code {missing} not read")
+    return pick
 
 
 def run_procedure(read_pad, temp_c=TEST_TEMP_C, vdd_v=TEST_VDD_V):
@@ -218,18 +264,85 @@ def run_procedure(read_pad, temp_c=TEST_TEMP_C, vdd_v=TEST_VDD_V):
 
 
 # ----------------------------------------------------------------------
+# Tester log to code
+# ----------------------------------------------------------------------
+def units_hint(readings):
+    if readings and all(reading.pad_ua < AMPERES_BELOW_UA for reading in readings):
+        return "; pad_ua is in microamperes, and these readings look like amperes"
+    return ""
+
+
+def from_log(path, step, allow_empty=False):
+    """step applied to the readings of a log, its faults naming the log."""
+    readings = read_log(path, allow_empty)
+    try:
+        return step(readings)
+    except TrimError as error:
+        raise TrimError(f"{path}: {error}{units_hint(readings)}") from None
+
+
+def pick_from_log(path):
+    """Trim code from a complete tester log."""
+    return from_log(path, pick_code)
+
+
+def next_from_log(path):
+    """Code to read next and the pick from a log taken so far."""
+    return from_log(path, progress, allow_empty=True)
+
+
+# ----------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------
+LOG_FORMAT = f"""\
+tester log:
+  A CSV file with one reading a row under a header naming these columns.
+  The columns and the rows may come in any order, and each code once.
+
+  code    trim code read, an integer {CODES[0]}..{CODES[-1]}
+  pad_ua  pad current in microamperes (uA), positive
+  temp_c  die temperature in degrees C, {TEST_TEMP_C:g} +/- {TEMP_TOLERANCE_C:g} C
+  vdd_v   supply in volts, {TEST_VDD_V:.2f} +/- {VDD_TOLERANCE_V:.3f} V
+
+  The log holds exactly the readings that the procedure asks for: the
+  reset code {RESET_CODE}, the code that the trim law picks from it, and the
+  neighbour toward {TARGET_UA:g} uA when the picked code reads more than half
+  a step off. Any other reading is refused.
+
+output:
+  code N          the trim code, from a complete log
+  next N          with --next, the code to read next
+  done, code N    with --next, once the log is complete
+
+  A refused log exits with status 1 and a message naming the log and
+  its fault, on standard error.
+"""
+
+
+def parser():
+    result = argparse.ArgumentParser(
+        prog="python3 -m espyn.trim",
+        description="Trim code of one die from its tester log.",
+        epilog=LOG_FORMAT,
+        formatter_class=argparse.RawDescriptionHelpFormatter)
+    result.add_argument("--next", action="store_true",
+                        help="print the code to read next while the die is on the socket")
+    result.add_argument("log", metavar="LOG", help="tester log, a CSV file")
+    return result
+
+
 def main(arguments):
-    if len(arguments) != 1:
-        print("usage: python3 -m espyn.trim LOG", file=sys.stderr)
-        return 2
+    options = parser().parse_args(arguments)
     try:
-        code = pick_code(read_log(arguments[0]))
+        if options.next:
+            missing, pick = next_from_log(options.log)
+            line = f"next {missing}" if missing is not None else f"done, code {pick}"
+        else:
+            line = f"code {pick_from_log(options.log)}"
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    print(f"code {code}")
+    print(line)
     return 0
 
 

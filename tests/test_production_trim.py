@@ -12,7 +12,8 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 from espyn.trim import (  # noqa: E402
-    Reading, TrimError, next_code, pick_code, read_log, run_procedure,
+    Reading, TrimError, next_code, next_from_log, pick_code, pick_from_log, read_log,
+    run_procedure,
 )
 
 
@@ -77,9 +78,13 @@ def test_sequence_of_codes_asked():
     assert next_code(readings({16: 9.5, 20: 9.88, 21: 10.02})) is None
 
 
-def test_pick_from_reset_reading_alone_follows_law():
-    assert pick_code(readings({16: 9.5})) == 20
-    assert pick_code(readings({16: 12.0})) == 4
+def test_reset_reading_alone_asks_for_the_law_code():
+    # 1.20 x 10 x (54 + c) / 70 = 10 at c = 4.3
+    assert next_code(readings({16: 12.0})) == 4
+    with pytest.raises(TrimError, match="^log incomplete: code 4 not read$"):
+        pick_code(readings({16: 12.0}))
+    with pytest.raises(TrimError, match="^log incomplete: code 20 not read$"):
+        pick_code(readings({16: 9.5}))
 
 
 def test_columns_in_any_order():
@@ -88,10 +93,17 @@ def test_columns_in_any_order():
     assert (first.code, first.pad_ua, first.temp_c, first.vdd_v) == (20, 10.043, 26.9, 1.799)
 
 
-def test_full_sweep_uses_only_the_readings_it_needs():
+def test_full_sweep_is_refused():
+    # the procedure asks for 16 and 20 alone, 20 reading within half a step
     table = {code: law_ua(code, 0.95) for code in range(32)}
-    assert pick_code(readings(table)) == 20
-    assert pick_code(readings(dict(reversed(table.items())))) == 20
+    fault = "^codes 0..15, 17..19, 21..31 not asked for by the procedure$"
+    for order in (table, dict(reversed(table.items()))):
+        with pytest.raises(TrimError, match=fault):
+            pick_code(readings(order))
+        with pytest.raises(TrimError, match=fault):
+            next_code(readings(order))
+    with pytest.raises(TrimError, match="codes 0..15, 17..19, 21..31 not asked for"):
+        pick_from_log(CASES / "trim_full_sweep.csv")
 
 
 # ----------------------------------------------------------------------
@@ -126,13 +138,45 @@ def test_nearer_reading_wins_and_ties_go_low(table, expected):
 
 
 def test_pick_within_half_step_stands_without_neighbour():
-    # step is 0.1357 uA here, so 10.06 is within half a step
-    assert pick_code(readings({16: 9.5, 20: 10.06, 21: 10.07})) == 20
-    assert pick_code(readings({16: 9.5, 20: 9.94, 19: 9.95})) == 20
+    # step is 0.1357 uA here, so 10.06 and 9.94 are within half a step
+    assert pick_code(readings({16: 9.5, 20: 10.06})) == 20
+    assert pick_code(readings({16: 9.5, 20: 9.94})) == 20
+    with pytest.raises(TrimError, match="^code 21 not asked for by the procedure$"):
+        pick_code(readings({16: 9.5, 20: 10.06, 21: 10.07}))
+    with pytest.raises(TrimError, match="^code 19 not asked for by the procedure$"):
+        pick_code(readings({16: 9.5, 20: 9.94, 19: 9.95}))
 
 
-def test_pick_stands_when_neighbour_not_read():
-    assert pick_code(readings({16: 9.5, 20: 9.88})) == 20
+@pytest.mark.parametrize("name, needed", [
+    ("trim_reset_only.csv", 20),
+    ("trim_neighbour_not_read.csv", 21),
+    ("trim_neighbour_not_read_down.csv", 19),
+    ("trim_header_only.csv", 16),
+])
+def test_incomplete_log_is_refused_naming_the_code_needed(name, needed):
+    path = CASES / name
+    if name != "trim_header_only.csv":
+        with pytest.raises(TrimError) as refused:
+            pick_from_log(path)
+        assert str(refused.value) == f"{path}: log incomplete: code {needed} not read"
+    assert next_from_log(path) == (needed, None)
+
+
+@pytest.mark.parametrize("name, fault", [
+    ("trim_stray_code.csv", "code 25 not asked for by the procedure"),
+    ("trim_stray_neighbour.csv", "code 21 not asked for by the procedure"),
+    ("trim_pick_not_read.csv",
+     "log incomplete: code 20 not read, and code 21 not asked for by the procedure"),
+    ("trim_no_reset.csv",
+     "log incomplete: code 16 not read, and code 20 not asked for by the procedure"),
+    ("trim_full_sweep.csv", "codes 0..15, 17..19, 21..31 not asked for by the procedure"),
+])
+def test_reading_not_asked_for_is_refused(name, fault):
+    path = CASES / name
+    for step in (pick_from_log, next_from_log):
+        with pytest.raises(TrimError) as refused:
+            step(path)
+        assert str(refused.value) == f"{path}: {fault}"
 
 
 def test_neighbour_beyond_range_is_not_asked():
@@ -182,7 +226,7 @@ def test_garbled_log_is_refused(name, word):
 
 
 @pytest.mark.parametrize("name, word", [
-    ("trim_no_reset.csv", "reset code"),
+    ("trim_no_reset.csv", "code 16 not read"),
     ("trim_out_of_range.csv", "out of trim range"),
 ])
 def test_log_without_a_pick_is_refused(name, word):
@@ -265,3 +309,110 @@ def test_command_line_on_refused_log(name, word):
 
 def test_command_line_needs_one_log():
     assert command().returncode != 0
+    assert command(str(CASES / "trim_five_low.csv"), str(CASES / "trim_five_low.csv")) \
+        .returncode != 0
+
+
+def test_help_gives_usage_and_log_format():
+    result = command("--help")
+    assert result.returncode == 0
+    assert result.stdout.startswith("usage: python3 -m espyn.trim")
+    for text in ("--next", "LOG", "code", "0..31", "pad_ua", "microamperes", "temp_c",
+                 "degrees C", "27 +/- 2 C", "vdd_v", "volts", "1.80 +/- 0.010 V",
+                 "any order"):
+        assert text in result.stdout, text
+
+
+@pytest.mark.parametrize("name, needed", [
+    ("trim_reset_only.csv", 20),
+    ("trim_neighbour_not_read.csv", 21),
+    ("trim_neighbour_not_read_down.csv", 19),
+])
+def test_command_line_refuses_incomplete_log(name, needed):
+    path = CASES / name
+    result = command(str(path))
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr == f"trim: {path}: log incomplete: code {needed} not read\n"
+
+
+@pytest.mark.parametrize("name, codes", [
+    ("trim_full_sweep.csv", "codes 0..15, 17..19, 21..31"),
+    ("trim_stray_code.csv", "code 25"),
+])
+def test_command_line_refuses_readings_not_asked_for(name, codes):
+    path = CASES / name
+    result = command(str(path))
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr == f"trim: {path}: {codes} not asked for by the procedure\n"
+
+
+@pytest.mark.parametrize("name, answer", [
+    ("trim_header_only.csv", "next 16"),
+    ("trim_reset_only.csv", "next 20"),
+    ("trim_neighbour_not_read.csv", "next 21"),
+    ("trim_neighbour_not_read_down.csv", "next 19"),
+    ("trim_five_low.csv", "done, code 20"),
+    ("trim_confirm_up.csv", "done, code 21"),
+    ("trim_confirm_down_reversed.csv", "done, code 19"),
+])
+def test_next_code_command(name, answer):
+    result = command("--next", str(CASES / name))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == answer + "\n"
+    assert result.stderr == ""
+
+
+@pytest.mark.parametrize("name, word", [
+    ("trim_empty.csv", "empty"),
+    ("trim_text_in_number.csv", "not a number"),
+    ("trim_duplicate_code.csv", "duplicate"),
+    ("trim_missing_file.csv", "cannot read"),
+    ("trim_disagrees.csv", "disagrees"),
+    ("trim_stray_code.csv", "code 25 not asked for"),
+])
+def test_next_code_command_refuses_bad_log(name, word):
+    result = command("--next", str(CASES / name))
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("trim: ") and word in result.stderr
+
+
+def test_log_in_amperes_gets_a_units_hint():
+    path = CASES / "trim_amperes.csv"
+    for arguments in ((str(path),), ("--next", str(path))):
+        result = command(*arguments)
+        assert result.returncode == 1
+        assert result.stdout == ""
+        assert result.stderr.startswith(f"trim: {path}: out of trim range")
+        assert "pad_ua is in microamperes, and these readings look like amperes" in result.stderr
+
+    # a log in microamperes out of range gets no hint
+    result = command(str(CASES / "trim_out_of_range.csv"))
+    assert result.returncode == 1 and "amperes" not in result.stderr
+
+
+INCOMPLETE_LOGS = ["trim_header_only.csv", "trim_reset_only.csv", "trim_neighbour_not_read.csv",
+                   "trim_neighbour_not_read_down.csv"]
+
+REFUSED_LOGS = [
+    "trim_amperes.csv", "trim_code_fraction.csv", "trim_code_out_of_range.csv",
+    "trim_disagrees.csv", "trim_duplicate_code.csv", "trim_empty.csv", "trim_full_sweep.csv",
+    "trim_missing_column.csv", "trim_missing_file.csv", "trim_nan_current.csv",
+    "trim_negative_current.csv", "trim_no_reset.csv", "trim_out_of_range.csv",
+    "trim_pick_not_read.csv", "trim_short_row.csv", "trim_stray_code.csv",
+    "trim_stray_neighbour.csv", "trim_text_in_number.csv", "trim_wrong_supply.csv",
+    "trim_wrong_temperature.csv",
+]
+
+
+@pytest.mark.parametrize("name", INCOMPLETE_LOGS + REFUSED_LOGS)
+def test_every_refusal_names_the_log(name):
+    path = CASES / name
+    modes = [()] if name in INCOMPLETE_LOGS else [(), ("--next",)]
+    for mode in modes:
+        result = command(*mode, str(path))
+        assert result.returncode == 1, mode
+        assert result.stdout == ""
+        assert result.stderr.startswith("trim: ") and str(path) in result.stderr

@@ -29,6 +29,7 @@ DESCRIPTION = {
     "ref_untrimmed": "Reference before trim, code 16, 27 C",
     "ref_trimmed_mismatch": "Reference after trim, 20 mismatch samples",
     "trim_yield": "Trim yield, 2000 model dies",
+    "trim_yield_production": "Trim yield for production, 2000 model dies a corner",
     "trim_step": "Largest trim step, 27 C",
     "lna_bias": "LNA current against programmed, all codes",
     "mismatch_w0_c1": "LNA current sigma at WIDTH 0, CUR 1, 20 samples",

@@ -102,7 +102,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make layout` | draws espyn_ref into build/layout/espyn_ref.gds and renders doc/espyn_ref_layout.png |
 | `make test` | runs pytest, builds the layout and runs `signoff run` on every configuration in signoff/, as CI does (.ci/run) |
 | `make plots` | runs the benches behind the datasheet's plots and redraws doc/*.png (25 minutes for 322e0ab and 49fbe16 on a machine of 8 cores, two of them for the plots) |
-| `python3 -m espyn.trim LOG` | prints the production trim code from a tester log (CSV with code, pad_ua, temp_c, vdd_v) |
+| `python3 -m espyn.trim LOG` | prints the production trim code from a tester log (CSV with code, pad_ua in uA, temp_c, vdd_v), refusing a log that lacks a reading the procedure needs or holds one it never asks for; `--next LOG` prints the code to read next |
 
 ## 5 Files
 
