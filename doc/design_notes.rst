@@ -1835,6 +1835,25 @@ last digit printed.
      - one operating point less a run
      -
 
+A failed point solved again
+   With the dip detector of section 10.5 in the hold, sample 13 of the
+   dnl bench at slow found no operating point at CUR = 5 and 7: dynamic
+   gmin, true gmin and source stepping all failed, and the transient
+   operating point that ngspice falls back to left RF_BIAS 57 to 60 mV
+   from VG, which the bench's test caught. Taking out the detector's
+   2 pF capacitor, which carries nothing at DC, let the same sample
+   converge, so the failure follows the gmin path and not a node. The
+   lna, dnl, mismatch and model decks, and the noise bench from its
+   analysis's own operating point, now solve a point whose RF_BIAS
+   stands more than 10 uV from VG once more with gminfactor 3 in place
+   of 10, and the bench's tests then judge the second solution. On that
+   sample both codes then converged, with the DNL at 0.0226875 LSB as
+   before the detector. A transient operating point of 100 or 300 us
+   (``optran``) was tried as the fallback instead: it left I_REF 0.2% off
+   and a tie carrying 7 nA, so it is not a DC solution. The loop bench's
+   AC passes still take their operating point without such a test,
+   apart from the tie currents.
+
 9.3 Tried and dropped
 ---------------------
 

@@ -33,23 +33,24 @@ def run_sub(tmp_path, probe, gainrf="1m", gainpad="1m"):
                                {"probe": str(probe), "gainrf": gainrf, "gainpad": gainpad})
 
 
-def closed_form():
+def closed_form(gain2=1e-3):
     f = np.logspace(2, 9, 14001)
     s = 2j * np.pi * f
     z1 = 1 / (1 / 100e3 + s * 100e-12)
     z2 = 1 / (1 / 20e3 + s * 1e-12 + 1 / 50e3 + s * 0.5e-12)
-    loop = 0.5e-3 * z1 * 1e-3 * z2
+    loop = 0.5e-3 * z1 * gain2 * z2
     k = np.nonzero(np.abs(loop) < 1)[0][0]
     margin = 180 + np.degrees(np.angle(loop[k]))
     low = 20 * np.log10(np.abs(loop[np.searchsorted(f, 1e3)]))
     return margin, low
 
 
-def test_known_margin(tmp_path):
-    result, figures = run_case(tmp_path, "1m")
+@pytest.mark.parametrize("gain2, value", [("1m", 1e-3), ("4m", 4e-3)])
+def test_known_margin(tmp_path, gain2, value):
+    # a fourfold gain moves the crossing up and takes about 20 degrees
+    result, figures = run_case(tmp_path, gain2)
     assert result.returncode == 0, result.stdout + result.stderr
-    margin, low = closed_form()
-    assert margin == pytest.approx(43.6, abs=0.5)
+    margin, low = closed_form(value)
     assert float(figures["failed"]) == 0
     assert float(figures["pm_deg"]) == pytest.approx(margin, abs=0.3)
     assert float(figures["loop_gain_db"]) == pytest.approx(low, abs=0.2)
@@ -89,10 +90,16 @@ def test_positive_loop_is_refused(tmp_path):
     assert float(figures["pm_deg"]) == 999
 
 
-def test_block_is_found():
-    block = probe_block()
-    assert block.startswith("* voltage injection")
-    assert "let gain =" in block
+def test_swapped_probe_current_is_caught(tmp_path):
+    # The same block with the probe current's sign slipped must not give
+    # the closed-form margin: the case would miss such a slip otherwise.
+    block = probe_block().replace("let probed = i(vprobe)", "let probed = -i(vprobe)")
+    assert block != probe_block()
+    result, figures = spice_case.run_case(tmp_path, CASE, block,
+                                          {"gain2": "1m", "iwin": "0", "itail": "0"})
+    margin, _ = closed_form()
+    refused = result.returncode != 0 or float(figures.get("failed", 0)) > 0
+    assert refused or abs(float(figures["pm_deg"]) - margin) > 1
 
 
 def tie_verdict():

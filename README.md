@@ -94,7 +94,18 @@ The replica's mismatch spreads the LNA current far more than the 3% that the spe
 
 ## 4 Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, KLayout with its Python module, Magic, Netgen and the SKY130 kit under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off; SIGNOFF OPEN means that everything that failed stands on the pending list (signoff/pending). The commands are:
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, KLayout with its Python module, Magic, Netgen and the SKY130 kit under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off; SIGNOFF OPEN means that everything that failed stands on the pending list (signoff/pending).
+
+Before the first run:
+
+- `python3 -m pip install -r requirements.txt` installs the Python packages that the model, the trim tool and the tests import.
+- PDK_ROOT must hold sky130A (`$PDK_ROOT/sky130A/libs.tech`), and PYTHON_EXE must name a Python that has the klayout module, because `make layout` draws the reference with it. Magic and Netgen are needed by every target that builds the layout, plain `make` included.
+
+`make` prints one line a bench and then the table of every row at tt, also kept in build/tt_table.md, with each bench's log in build/tt_BENCH.log. It runs every bench at tt only, mismatch samples included, so it is neither the other corners, nor the drawn reference's configuration (signoff/espyn_ref.toml), nor the planted faults, and it is not a sign-off; it took about 25 minutes on 8 cores. One bench at one corner runs with `signoff sim signoff/espyn.toml BENCH --corner tt -j 1` (`--samples 0` leaves out the mismatch rows). The whole sign-off is `make test`, about 30 minutes on 8 cores.
+
+The tester log of the production trim is a CSV file with one reading a row and the columns code (0 to 31), pad_ua (the pad current in uA), temp_c and vdd_v. Columns and rows may come in any order. The readings are taken within 27 +/- 2 C and 1.80 +/- 0.010 V at the codes that `--next` asks for, and the log must hold those and no others (datasheet, section 8).
+
+The commands are:
 
 | Command | What it does |
 |---|---|
