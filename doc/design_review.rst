@@ -274,8 +274,8 @@ the reason for none, and the run that covers each case.
 The circuit that ended SIGNOFF PASS on both configurations was run
 between the rows, on the schematic, one bench at one corner at a time.
 The table gives each case with its fix and the row or run that covers
-it. N5 and N6 belong to the production margins and the drawn reference,
-which are not built yet, and stand in signoff/pending.
+it. N5 and N6 belong to the production margins and the drawn reference.
+Their parts not yet built stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -345,8 +345,17 @@ which are not built yet, and stand in signoff/pending.
        incomplete log, and the mismatch figures are quoted more
        precisely than their 20 copies allow.
      - serious
-     - Not built yet. It stands in signoff/pending.
-     - signoff/pending (review_n5)
+     - The trim tool now walks the procedure over the log and refuses a
+       log that lacks a reading it needs, naming the code to read next,
+       or holds one it never asks for; ``--next`` gives the next code
+       while a die is on the socket. The production yield is a project
+       row, trim_yield_production (at least 99.7% at every corner),
+       missed at four corners until the larger core is built. The
+       mismatch figures, the trim step over samples and the transistor
+       trim runs are not built yet.
+     - tests/test_production_trim.py; signoff/pending
+       (espyn:spec:trim_yield_production, trim_step_mismatch,
+       review_n5)
    * - N6
      - In the drawn reference 15 of 17 tap pieces reach no rail, the
        rings are tied on one side, and the metal over the trim gates
