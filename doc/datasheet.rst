@@ -128,13 +128,12 @@ are the five of the specification.
 The table below gives every row of the specification with its limit and
 the worst, typical (tt) and best figure over the five corners. It is
 written by tools/tables.py from the values of one CI run: ``.ci/run``
-on a clean clone of commit fa7762e (24 December 2026), whose
-``signoff run`` gave SIGNOFF PASS on both configurations. Against the
-run of bf0e090, the supply row now takes the TEST code that draws most,
-the transient figures moved with the two 0 V probe sources of the bench
-top (design notes, section 10.4), and the rows from step_dip_width_up
-on are new; against the run of 59aeec7 only the window bench's figures
-moved, its steps now starting after 20 us. The commits after it change only documents. The
+on a clean clone of commit 56798d2 (24 December 2026). Its ``signoff
+run`` gave SIGNOFF PASS on espyn_ref and SIGNOFF OPEN on espyn, whose
+one failing row, trim_yield_production, stands on the pending list.
+Against the run of fa7762e, the power-up hold now also re-arms on a
+supply dip, which adds the brownout rows and about 2.6 uA to the
+supply row, and trim_yield_production is new. The commits after it change only documents. The
 reference espyn_ref is drawn and every bench simulates its extraction
 (capacitance only). The other six cells are schematic with junction
 areas and estimated wire loads. The source column says "extracted" for
@@ -205,8 +204,8 @@ name.
    * - LNA current 50 us after the ramp, 1 us and 1 ms [startup]
      - at most 1
      - 0.001039 (fast_cold)
-     - 0.0009258
-     - 0.000205
+     - 0.0008795
+     - 0.0002392
      - %
      - schematic
    * - Pad current against the reference [pad]
@@ -218,8 +217,8 @@ name.
      - schematic
    * - Supply current without the LNA, maximum codes, largest over the TEST codes [supply]
      - at most 220
-     - 139.7
-     - 139.7
+     - 142.3
+     - 142.3
      - -
      - uA
      - schematic
@@ -246,15 +245,15 @@ name.
      - schematic
    * - Whole circuit in a transient, tt [function_tt]
      - at most 3
-     - 1.41
-     - 1.41
+     - 1.411
+     - 1.411
      - -
      - %
      - schematic
    * - Whole circuit in a transient [function]
      - at most 3
-     - 2.059 (fast)
-     - 1.41
+     - 2.08 (fast)
+     - 1.411
      - 1.055
      - %
      - schematic
@@ -274,9 +273,9 @@ name.
      - schematic
    * - RF_BIAS noise at the LNA gate, 1 to 5 MHz [noise] (S)
      - at most 5
-     - 10.47 (slow_hot)
-     - 7.436
-     - 5.908
+     - 10.41 (slow_hot)
+     - 7.429
+     - 5.903
      - nV/rtHz
      - schematic
    * - Reference before trim, code 16, 27 C [ref_untrimmed] (S)
@@ -309,36 +308,36 @@ name.
      - schematic
    * - Peak LNA current in a code hold, ratio to the larger programmed value [step_peak] (P)
      - at most 1.25
-     - 1.189 (fast_cold)
+     - 1.193 (fast_cold)
      - 1.08
      - 1.08
      - -
      - schematic
    * - LNA current sigma at WIDTH 0, CUR 1, 20 samples [mismatch_w0_c1] (S)
      - printed
-     - 31.3
-     - 31.3
+     - 30.84
+     - 30.84
      - -
      - %
      - schematic
    * - LNA current sigma at WIDTH 0, CUR 7, 20 samples [mismatch_w0_c7] (S)
      - printed
-     - 14.51
-     - 14.51
+     - 14.38
+     - 14.38
      - -
      - %
      - schematic
    * - LNA current sigma at WIDTH 15, CUR 1, 20 samples [mismatch_w15_c1] (S)
      - printed
-     - 6.534
-     - 6.534
+     - 6.836
+     - 6.836
      - -
      - %
      - schematic
    * - LNA current sigma at WIDTH 15, CUR 7, 20 samples [mismatch_w15_c7] (S)
      - printed
-     - 5.179
-     - 5.179
+     - 5.389
+     - 5.389
      - -
      - %
      - schematic
@@ -351,14 +350,14 @@ name.
      - schematic
    * - Pad current, 20 mismatch samples [pad_mismatch] (P)
      - at most 1.5
-     - 0.8555
-     - 0.8555
+     - 0.8556
+     - 0.8556
      - -
      - %
      - schematic
    * - Peak LNA current from the ramp start to 50 us after, pad at 0.9 V, ratio [ramp_peak] (P)
      - at most 1.25
-     - 1.126 (fast_cold)
+     - 1.122 (fast_cold)
      - 1.027
      - 1.013
      - -
@@ -393,16 +392,16 @@ name.
      - schematic
    * - LNA current ripple per volt of supply at 1 MHz [lna_ripple_1mhz] (S)
      - printed
-     - 62.88 to 86.41
-     - 74.3
+     - 62.87 to 86.4
+     - 74.29
      - -
      - %/V
      - schematic
    * - LNA current shift in and after TEST = 10, pad held or floating [test_shift] (P)
      - at most 3
-     - 1.818 (slow)
-     - 0.8747
-     - 0.8678
+     - 1.815 (slow)
+     - 0.8702
+     - 0.8634
      - %
      - schematic
    * - Pad against RF_BIAS in TEST = 10, 10 Mohm and 100 pF [rf_bias_read_mv] (P)
@@ -414,29 +413,29 @@ name.
      - schematic
    * - Time from a code edge until the LNA current stays within 3% [settle_us] (P)
      - at most 5
-     - 2.18 (fast_cold)
-     - 1.7
-     - 1.4
+     - 3.31 (fast)
+     - 1.69
+     - 1.42
      - us
      - schematic
    * - Lowest LNA current in a code hold, ratio to the smaller programmed value [step_dip] (S)
      - printed
-     - 0.06199 to 0.06387
-     - 0.06334
+     - 0.06219 to 0.06376
+     - 0.06328
      - -
      - -
      - schematic
    * - step_dip at the edges that raise the width code [step_dip_width_up] (S)
      - printed
-     - 0.06199 to 0.06387
-     - 0.06334
+     - 0.06219 to 0.06376
+     - 0.06328
      - -
      - -
      - schematic
    * - step_dip at the edges that lower the width code [step_dip_width_down] (S)
      - printed
-     - 0.08544 to 0.1178
-     - 0.1115
+     - 0.08532 to 0.1175
+     - 0.1113
      - -
      - -
      - schematic
@@ -449,8 +448,8 @@ name.
      - schematic
    * - Settling of the window bench's steps, 20 mismatch samples [settle_mismatch_us] (S)
      - at most 5
-     - 6.23
-     - 6.23
+     - 6.11
+     - 6.11
      - -
      - us
      - schematic
@@ -468,6 +467,27 @@ name.
      - 84.5
      - deg
      - schematic
+   * - Peak LNA current around supply dips to 1.4, 1.3, 1.2 and 0.9 V, ratio [brownout_peak] (P)
+     - at most 1.25
+     - 1.151 (fast)
+     - 1.106
+     - 1.071
+     - -
+     - schematic
+   * - Settling after the return of a supply dip [brownout_settle_us] (P)
+     - at most 5
+     - 3.92 (slow)
+     - 2.55
+     - 2.09
+     - us
+     - schematic
+   * - Trim yield for production, 2000 model dies a corner [trim_yield_production] (P)
+     - at least 99.7
+     - 90.2 (fast_cold)
+     - 99.95
+     - 99.95
+     - %
+     - model
 
 .. end of results table
 
@@ -517,35 +537,35 @@ function bench at tt on the schematic with the extracted reference.
      - Dip, width up
      - Dip, width down
    * - tt
-     - 1.7
+     - 1.69
      - 1.08
-     - 0.06334
-     - 0.06334
-     - 0.1115
+     - 0.06328
+     - 0.06328
+     - 0.1113
    * - slow
-     - 2.07
-     - 1.091
-     - 0.06199
-     - 0.06199
-     - 0.08544
+     - 2.48
+     - 1.093
+     - 0.06219
+     - 0.06219
+     - 0.08532
    * - fast
-     - 1.43
-     - 1.101
-     - 0.06387
-     - 0.06387
-     - 0.1178
+     - 3.31
+     - 1.102
+     - 0.06376
+     - 0.06376
+     - 0.1175
    * - slow_hot
-     - 1.4
-     - 1.095
-     - 0.06309
-     - 0.06309
-     - 0.1178
+     - 1.42
+     - 1.093
+     - 0.06303
+     - 0.06303
+     - 0.1172
    * - fast_cold
      - 2.18
-     - 1.189
-     - 0.06362
-     - 0.06362
-     - 0.1029
+     - 1.193
+     - 0.06326
+     - 0.06326
+     - 0.1035
 
 .. end of corner table: code steps
 
@@ -571,22 +591,22 @@ circuit. The table gives the worst of the two ramps at each corner.
      - Final against programmed (%)
    * - tt
      - 1.027
-     - 0.0009258
+     - 0.0008795
      - 1.137
    * - slow
-     - 1.015
-     - 0.0008936
+     - 1.074
+     - 0.000766
      - 1.054
    * - fast
-     - 1.058
-     - 0.000205
+     - 1.057
+     - 0.0002392
      - 1.621
    * - slow_hot
      - 1.013
      - 0.0003706
      - 1.052
    * - fast_cold
-     - 1.126
+     - 1.122
      - 0.001039
      - 1.354
 
@@ -606,7 +626,53 @@ together, with the code pins on them, to 1.4, 1.3, 1.2 and 0.9 V for
 10 us with 1 us edges at WIDTH 15, CUR 7. The table gives the worst dip
 at each corner.
 
-.. corner table: supply dips
+.. corner table: supply
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RF_BIAS rejection, 10 Hz (dB)
+     - RF_BIAS rejection, 1 MHz (dB)
+     - LNA ripple, 10 Hz (%/V)
+     - LNA ripple, 1 MHz (%/V)
+     - Split supply (%)
+     - VLNA step settling (us)
+   * - tt
+     - 24.61
+     - 45.38
+     - 0.5373
+     - 74.29
+     - 0.07769
+     - 4.1
+   * - slow
+     - 25.89
+     - 44.91
+     - 1.06
+     - 78.95
+     - 0.08625
+     - 5.23
+   * - fast
+     - 23.92
+     - 43.93
+     - 0.3482
+     - 69.51
+     - 0.08823
+     - 3.19
+   * - slow_hot
+     - 22.8
+     - 44.71
+     - 0.5445
+     - 62.87
+     - 0.09268
+     - 2.99
+   * - fast_cold
+     - 25.09
+     - 46.37
+     - 0.7001
+     - 86.4
+     - 0.07035
+     - 5.28
 
 .. end of corner table: supply dips
 
@@ -686,19 +752,19 @@ floating on 100 pF after being held at 0 and 1.8 V, and read with
      - LNA shift, steady and peak (%)
      - Pad against RF_BIAS (mV)
    * - tt
-     - 0.8747
+     - 0.8702
      - 1.067
    * - slow
-     - 1.818
+     - 1.815
      - 1.425
    * - fast
-     - 0.8926
+     - 0.8902
      - 0.8326
    * - slow_hot
-     - 1.655
+     - 1.65
      - 0.9739
    * - fast_cold
-     - 0.8678
+     - 0.8634
      - 1.159
 
 .. end of corner table: test modes

@@ -40,7 +40,7 @@ The top cell espyn_top (ip/espyn_top.spice) has the ports below. Codes are stati
 
 ## 3 Results
 
-The table follows section 5 (Electrical characteristics) of the Espyn datasheet, with the same figures, and tools/tables.py writes both from the values of one CI run: `.ci/run` on a clean clone of commit fa7762e (24 December 2026), whose `signoff run` gave SIGNOFF PASS on both configurations. Against the run of bf0e090, the supply row now takes the TEST code that draws most, the transient figures moved with the two 0 V probe sources of the bench top (design notes, section 10.4), and the rows from step_dip_width_up on are new; against the run of 59aeec7 only the window bench's figures moved, its steps now starting after 20 us. The commits after it change only documents. The reference espyn_ref is drawn, and every bench simulates its extraction (capacitance only). The other six cells are schematic, with junction areas and estimated wire loads. In the source column, "extracted" means the drawn reference alone in signoff/espyn_ref.toml, "schematic" the whole circuit with the extracted reference, and "model" the Python model. Where a bench runs several cases or samples at a corner, the corner stands for its worst one, and the worst figure names its corner; a printed row with no limit gives the span of its values. Project rows are marked (P) and stretch rows, which gate nothing, (S). The datasheet's section 6 gives the dynamic rows at each corner.
+The table follows section 5 (Electrical characteristics) of the Espyn datasheet, with the same figures, and tools/tables.py writes both from the values of one CI run: `.ci/run` on a clean clone of commit 56798d2 (24 December 2026). Its `signoff run` gave SIGNOFF PASS on espyn_ref and SIGNOFF OPEN on espyn, whose one failing row, trim_yield_production, stands on the pending list. Against the run of fa7762e, the power-up hold now also re-arms on a supply dip, which adds the brownout rows and about 2.6 uA to the supply row, and trim_yield_production is new. The commits after it change only documents. The reference espyn_ref is drawn, and every bench simulates its extraction (capacitance only). The other six cells are schematic, with junction areas and estimated wire loads. In the source column, "extracted" means the drawn reference alone in signoff/espyn_ref.toml, "schematic" the whole circuit with the extracted reference, and "model" the Python model. Where a bench runs several cases or samples at a corner, the corner stands for its worst one, and the worst figure names its corner; a printed row with no limit gives the span of its values. Project rows are marked (P) and stretch rows, which gate nothing, (S). The datasheet's section 6 gives the dynamic rows at each corner.
 
 <!-- results table -->
 | Row | Limit | Worst | Typical (tt) | Best | Unit | Source |
@@ -50,44 +50,47 @@ The table follows section 5 (Electrical characteristics) of the Espyn datasheet,
 | LNA current against programmed, all codes [lna_bias] | at most 3 | 1.999 (fast) | 1.303 | 1.053 | % | schematic |
 | Distribution DNL, 20 mismatch samples [dnl] | at most 0.25 | 0.02487 (slow) | 0.01931 | 0.0163 | LSB | schematic |
 | Loop phase margin, all codes and TEST modes, window shut and open [loop_pm] | at least 55 | 69.99 (slow_hot) | 74.21 | 78.1 | deg | schematic |
-| LNA current 50 us after the ramp, 1 us and 1 ms [startup] | at most 1 | 0.001039 (fast_cold) | 0.0009258 | 0.000205 | % | schematic |
+| LNA current 50 us after the ramp, 1 us and 1 ms [startup] | at most 1 | 0.001039 (fast_cold) | 0.0008795 | 0.0002392 | % | schematic |
 | Pad current against the reference [pad] | at most 1.5 | 0.1398 (slow) | 0.01695 | 0.006361 | % | schematic |
-| Supply current without the LNA, maximum codes, largest over the TEST codes [supply] | at most 220 | 139.7 | 139.7 | - | uA | schematic |
+| Supply current without the LNA, maximum codes, largest over the TEST codes [supply] | at most 220 | 142.3 | 142.3 | - | uA | schematic |
 | Largest trim step, 27 C [trim_step] | at most 2 | 1.845 (slow_hot) | 1.842 | 1.838 | % | schematic |
 | LNA current at CUR 0 [lna_off] | at most 3 | 0.03302 (fast) | 0.003859 | 0.003055 | uA | schematic |
 | LNA current after trim against 0.3 mA per code [lna_range] | at most 5 | 1.557 | 1.557 | - | % | schematic |
-| Whole circuit in a transient, tt [function_tt] | at most 3 | 1.41 | 1.41 | - | % | schematic |
-| Whole circuit in a transient [function] | at most 3 | 2.059 (fast) | 1.41 | 1.055 | % | schematic |
+| Whole circuit in a transient, tt [function_tt] | at most 3 | 1.411 | 1.411 | - | % | schematic |
+| Whole circuit in a transient [function] | at most 3 | 2.08 (fast) | 1.411 | 1.055 | % | schematic |
 | Model against transistors, LNA current [model] | at most 1 | 0.06581 (fast_cold) | 0.0452 | 0.0419 | % | model |
 | LNA unit gm, -40 to 85 C against 27 C [gm_temp] (S) | at most 10 | 5.062 (slow) | 4.112 | 1.958 | % | schematic |
-| RF_BIAS noise at the LNA gate, 1 to 5 MHz [noise] (S) | at most 5 | 10.47 (slow_hot) | 7.436 | 5.908 | nV/rtHz | schematic |
+| RF_BIAS noise at the LNA gate, 1 to 5 MHz [noise] (S) | at most 5 | 10.41 (slow_hot) | 7.429 | 5.903 | nV/rtHz | schematic |
 | Reference before trim, code 16, 27 C [ref_untrimmed] (S) | printed | 8.749 to 12.21 | 10.17 | - | uA | schematic |
 | Trim yield, 2000 model dies [trim_yield] (S) | printed | 90.2 to 99.95 | 99.95 | - | % | model |
 | Replica finger against LNA unit over 50 [finger_error] (P) | at most 0.5 | 0.1394 (fast) | 0.01753 | 0.009547 | % | schematic |
 | LNA current at the end of start-up [startup_final] (P) | at most 3 | 1.621 (fast) | 1.137 | 1.052 | % | schematic |
-| Peak LNA current in a code hold, ratio to the larger programmed value [step_peak] (P) | at most 1.25 | 1.189 (fast_cold) | 1.08 | 1.08 | - | schematic |
-| LNA current sigma at WIDTH 0, CUR 1, 20 samples [mismatch_w0_c1] (S) | printed | 31.3 | 31.3 | - | % | schematic |
-| LNA current sigma at WIDTH 0, CUR 7, 20 samples [mismatch_w0_c7] (S) | printed | 14.51 | 14.51 | - | % | schematic |
-| LNA current sigma at WIDTH 15, CUR 1, 20 samples [mismatch_w15_c1] (S) | printed | 6.534 | 6.534 | - | % | schematic |
-| LNA current sigma at WIDTH 15, CUR 7, 20 samples [mismatch_w15_c7] (S) | printed | 5.179 | 5.179 | - | % | schematic |
+| Peak LNA current in a code hold, ratio to the larger programmed value [step_peak] (P) | at most 1.25 | 1.193 (fast_cold) | 1.08 | 1.08 | - | schematic |
+| LNA current sigma at WIDTH 0, CUR 1, 20 samples [mismatch_w0_c1] (S) | printed | 30.84 | 30.84 | - | % | schematic |
+| LNA current sigma at WIDTH 0, CUR 7, 20 samples [mismatch_w0_c7] (S) | printed | 14.38 | 14.38 | - | % | schematic |
+| LNA current sigma at WIDTH 15, CUR 1, 20 samples [mismatch_w15_c1] (S) | printed | 6.836 | 6.836 | - | % | schematic |
+| LNA current sigma at WIDTH 15, CUR 7, 20 samples [mismatch_w15_c7] (S) | printed | 5.389 | 5.389 | - | % | schematic |
 | Reference after trim, 20 mismatch samples [ref_trimmed_mismatch] (P) | 9.8 to 10.2 | 9.873 | 9.873 | - | uA | schematic |
-| Pad current, 20 mismatch samples [pad_mismatch] (P) | at most 1.5 | 0.8555 | 0.8555 | - | % | schematic |
-| Peak LNA current from the ramp start to 50 us after, pad at 0.9 V, ratio [ramp_peak] (P) | at most 1.25 | 1.126 (fast_cold) | 1.027 | 1.013 | - | schematic |
+| Pad current, 20 mismatch samples [pad_mismatch] (P) | at most 1.5 | 0.8556 | 0.8556 | - | % | schematic |
+| Peak LNA current from the ramp start to 50 us after, pad at 0.9 V, ratio [ramp_peak] (P) | at most 1.25 | 1.122 (fast_cold) | 1.027 | 1.013 | - | schematic |
 | LNA current with VLNA from VDD - 100 mV to VDD + 50 mV [supply_split] (P) | at most 0.5 | 0.09268 (slow_hot) | 0.07769 | 0.07035 | % | schematic |
 | Supply ripple over RF_BIAS ripple at 10 Hz [rf_bias_rejection_dc] (S) | printed | 22.8 to 25.89 | 24.61 | - | dB | schematic |
 | Supply ripple over RF_BIAS ripple at 1 MHz [rf_bias_rejection_1mhz] (S) | printed | 43.93 to 46.37 | 45.38 | - | dB | schematic |
 | LNA current ripple per volt of supply at 10 Hz [lna_ripple_dc] (S) | printed | 0.3482 to 1.06 | 0.5373 | - | %/V | schematic |
-| LNA current ripple per volt of supply at 1 MHz [lna_ripple_1mhz] (S) | printed | 62.88 to 86.41 | 74.3 | - | %/V | schematic |
-| LNA current shift in and after TEST = 10, pad held or floating [test_shift] (P) | at most 3 | 1.818 (slow) | 0.8747 | 0.8678 | % | schematic |
+| LNA current ripple per volt of supply at 1 MHz [lna_ripple_1mhz] (S) | printed | 62.87 to 86.4 | 74.29 | - | %/V | schematic |
+| LNA current shift in and after TEST = 10, pad held or floating [test_shift] (P) | at most 3 | 1.815 (slow) | 0.8702 | 0.8634 | % | schematic |
 | Pad against RF_BIAS in TEST = 10, 10 Mohm and 100 pF [rf_bias_read_mv] (P) | at most 5 | 1.425 (slow) | 1.067 | 0.8326 | mV | schematic |
-| Time from a code edge until the LNA current stays within 3% [settle_us] (P) | at most 5 | 2.18 (fast_cold) | 1.7 | 1.4 | us | schematic |
-| Lowest LNA current in a code hold, ratio to the smaller programmed value [step_dip] (S) | printed | 0.06199 to 0.06387 | 0.06334 | - | - | schematic |
-| step_dip at the edges that raise the width code [step_dip_width_up] (S) | printed | 0.06199 to 0.06387 | 0.06334 | - | - | schematic |
-| step_dip at the edges that lower the width code [step_dip_width_down] (S) | printed | 0.08544 to 0.1178 | 0.1115 | - | - | schematic |
+| Time from a code edge until the LNA current stays within 3% [settle_us] (P) | at most 5 | 3.31 (fast) | 1.69 | 1.42 | us | schematic |
+| Lowest LNA current in a code hold, ratio to the smaller programmed value [step_dip] (S) | printed | 0.06219 to 0.06376 | 0.06328 | - | - | schematic |
+| step_dip at the edges that raise the width code [step_dip_width_up] (S) | printed | 0.06219 to 0.06376 | 0.06328 | - | - | schematic |
+| step_dip at the edges that lower the width code [step_dip_width_down] (S) | printed | 0.08532 to 0.1175 | 0.1113 | - | - | schematic |
 | Settling after a 1 us VLNA step from VDD - 100 mV to VDD + 50 mV [vlna_step_settle] (S) | printed | 2.99 to 5.28 | 4.1 | - | us | schematic |
-| Settling of the window bench's steps, 20 mismatch samples [settle_mismatch_us] (S) | at most 5 | 6.23 | 6.23 | - | us | schematic |
+| Settling of the window bench's steps, 20 mismatch samples [settle_mismatch_us] (S) | at most 5 | 6.11 | 6.11 | - | us | schematic |
 | Follower loop phase margin, window open, WIDTH 0 and 15, CUR 1 and 7 [follower_pm] (P) | at least 55 | 82.58 (fast) | 85.11 | 88.33 | deg | schematic |
 | Pad buffer loop phase margin, TEST = 10, pad at 10 Mohm and 100 pF and bare [buffer_pm] (P) | at least 55 | 82.46 (slow_hot) | 83.56 | 84.5 | deg | schematic |
+| Peak LNA current around supply dips to 1.4, 1.3, 1.2 and 0.9 V, ratio [brownout_peak] (P) | at most 1.25 | 1.151 (fast) | 1.106 | 1.071 | - | schematic |
+| Settling after the return of a supply dip [brownout_settle_us] (P) | at most 5 | 3.92 (slow) | 2.55 | 2.09 | us | schematic |
+| Trim yield for production, 2000 model dies a corner [trim_yield_production] (P) | at least 99.7 | 90.2 (fast_cold) | 99.95 | 99.95 | % | model |
 <!-- end of results table -->
 
 The replica's mismatch spreads the LNA current far more than the 3% that the specification holds at the corners without mismatch (sigma 5.2 to 31.3% at tt), because one replica finger carries the mismatch that the LNA unit averages over 50 (design notes, section 6.3). The noise stretch row misses at every corner (5.91 to 10.47 nV/rtHz), from the single replica finger's flicker noise at WIDTH 0. The trim yield (90.2 to 99.95%) is limited by the core current's mismatch at the corners where the resistor is far from typical (design notes, section 7.3). A width step up at a fixed current code sets the lower bias before the new LNA units join, so for up to about 2 us the old units alone carry it: WIDTH 0 to 15 at CUR 7 dips to 0.063 of the programmed value at tt (step_dip_width_up), while the edges that lower the width code dip to 0.085 to 0.118 (step_dip_width_down; WIDTH 15 to 0 at CUR 7 to 0.19 at tt). With the settling window held open the loop margin falls to 70.0 degrees at slow_hot, against 75.3 with it shut; the follower's own loop keeps 82.6 degrees or more and the pad buffer's 82.5 or more at every corner. The follower leaves RF_BIAS 3.3 mV from VG at one sigma when the window shuts, so in the window bench 5 of 20 mismatch samples at tt settle in more than 5 us (1.38 to 6.23 us, settle_mismatch_us, a stretch row until the follower meets it; design notes, section 10.2). A fast dip of VDD more than about 100 mV below its recent peak re-arms the power-up hold, so dips of both supplies to 1.4 V and below peak at 1.07 to 1.15 times the programmed current and settle within 3.9 us of the return (design notes, section 10.5).
